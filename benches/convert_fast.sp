@@ -1,0 +1,71 @@
+convert_fast: whole converter at 500 MS/s (stretch), wide window, one conversion at the centre of each code
+* The clock period is 2 ns; each input is set at a stop 0.4 ns before its CLK rise (after the
+* previous conversion's VTC edges) and its code read three stops later. Record: samples.txt (narrow
+* vd_V code); tools/adc_figures.py fast counts the conversions whose code is wrong.
+.include tb/tadc_env.inc
+.param tper=2n tck0=1n ibias=20u narrow=0
+.csparam tper={tper}
+.csparam tck0={tck0}
+
+Vdp vdp_s vcm dc 0
+Vdn vdn_s vcm dc 0
+
+.control
+set num_threads=1
+option reltol=1e-3
+save v(d0) v(d1) v(d2) v(d3)
+let b0 = 2
+let nconv = b0 + 16
+let nstop = nconv + 3
+let vin = vector(nconv) * 0
+let k = 0
+while k < nconv
+  let c = k - b0
+  if c < 0
+    let c = 0
+  end
+  let vin[k] = (c - 7.5) * 0.010
+  let k = k + 1
+end
+let k = 1
+while k < nstop
+  let ts = tck0 + k * tper - 0.4e-9
+  stop when time = $&ts
+  let k = k + 1
+end
+let tend = tck0 + nstop * tper
+let half = vin[0] / 2
+let mhalf = -half
+alter Vdp dc = $&half
+alter Vdn dc = $&mhalf
+echo "# narrow vd_V code" > samples.txt
+echo "# expect 16" >> samples.txt
+tran 5p $&tend 0 50p
+let k = 1
+while k < nstop
+  let m = k - 3
+  if m >= b0
+    let n = length(time) - 1
+    let c0 = v(d0)[n]
+    let c1 = v(d1)[n]
+    let c2 = v(d2)[n]
+    let c3 = v(d3)[n]
+    let cc = c0 + 2 * c1 + 4 * c2 + 8 * c3
+    let unk = (abs(c0 - 0.5) lt 0.4) + (abs(c1 - 0.5) lt 0.4) + (abs(c2 - 0.5) lt 0.4) + (abs(c3 - 0.5) lt 0.4)
+    if unk > 0
+      let cc = -1
+    end
+    let vm = vin[m]
+    echo "0 $&vm $&cc" >> samples.txt
+  end
+  if k < nconv
+    let half = vin[k] / 2
+    let mhalf = -half
+    alter Vdp dc = $&half
+    alter Vdn dc = $&mhalf
+  end
+  let k = k + 1
+  resume
+end
+.endc
+.end

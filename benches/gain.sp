@@ -1,0 +1,109 @@
+gain: code gain of both windows from the 3-to-4 and 11-to-12 transitions, bisected in one transient
+* The transition from code k-1 to k is where arbiter k flips (below it arbiters 1..k-1 read 1 and
+* above it k+1..15 read 0, so the encoder's majority leaves T_k as it is): T4 and T12 are read directly
+* at the stop 0.3 ns before the next CLK rise, after the sense amplifiers have decided, so one step
+* costs one conversion. The wide window goes first, its two searches taking turns; NARROW is then
+* raised and held for two settling conversions before the narrow searches. Each search starts from a
+* bracket that holds its transition for any code gain from 0.45 to 2.7 of ideal and halves it eight
+* times (to 0.29 mV wide, 0.15 mV narrow). A search that never moved one end of its bracket did not
+* find the transition inside it and writes no record, so the figures fail. Record: transitions.txt
+* (narrow k vd_V); tools/adc_figures.py gain makes each window's code gain (codes per volt, the
+* slope of the line through its two transitions) and their ratio.
+.include tb/tadc_env.inc
+.param tper=4n tck0=1n ibias=20u narrow=0
+.csparam tper={tper}
+.csparam tck0={tck0}
+.csparam vdd={vdd}
+
+Vdp vdp_s vcm dc 0
+Vdn vdn_s vcm dc 0
+
+.control
+set num_threads=1
+option reltol=1e-3
+save v(t4) v(t12)
+* the four searches: window flag, transition, bracket (V)
+compose s_nar values 0 0 1 1
+compose s_k values 4 12 4 12
+compose lo values (-0.090) 0.015 (-0.045) 0.0075
+compose hi values (-0.015) 0.090 (-0.0075) 0.045
+let movlo = vector(4) * 0
+let movhi = vector(4) * 0
+let nsteps = 8
+* conversions: 0-2 start (wide), then 16 wide steps, 2 narrow settling conversions, 16 narrow steps
+let w0 = 3
+let n0 = w0 + 2 * nsteps + 2
+let nconv = n0 + 2 * nsteps
+let vin = vector(nconv) * 0
+let sid = vector(nconv) * 0 - 1
+let k = w0
+while k < nconv
+  if k < w0 + 2 * nsteps
+    let sid[k] = (k - w0) % 2
+  end
+  if k >= n0
+    let sid[k] = 2 + (k - n0) % 2
+  end
+  let k = k + 1
+end
+let k = 1
+while k < nconv + 1
+  let ts = tck0 + k * tper - 0.3e-9
+  stop when time = $&ts
+  let k = k + 1
+end
+let tend = tck0 + (nconv + 1) * tper
+alter Vdp dc = 0
+alter Vdn dc = 0
+tran 5p $&tend 0 50p
+let k = 1
+while k < nconv + 1
+  * result of conversion k-1
+  let m = k - 1
+  if sid[m] >= 0
+    let s = sid[m]
+    let n = length(time) - 1
+    if s_k[s] < 8
+      let tb = v(t4)[n] / vdd
+    else
+      let tb = v(t12)[n] / vdd
+    end
+    if tb > 0.5
+      let hi[s] = vin[m]
+      let movhi[s] = 1
+    else
+      let lo[s] = vin[m]
+      let movlo[s] = 1
+    end
+  end
+  if k < nconv
+    if sid[k] >= 0
+      let s = sid[k]
+      let vin[k] = (lo[s] + hi[s]) / 2
+    end
+    let half = vin[k] / 2
+    let mhalf = -half
+    alter Vdp dc = $&half
+    alter Vdn dc = $&mhalf
+    if k = w0 + 2 * nsteps
+      let nv = vdd
+      alter Vnar dc = $&nv
+    end
+  end
+  let k = k + 1
+  resume
+end
+echo "# narrow k vd_V" > transitions.txt
+echo "# expect 4" >> transitions.txt
+let s = 0
+while s < 4
+  if movlo[s] * movhi[s] > 0.5
+    let nf = s_nar[s]
+    let kk = s_k[s]
+    let tk = (lo[s] + hi[s]) / 2
+    echo "$&nf $&kk $&tk" >> transitions.txt
+  end
+  let s = s + 1
+end
+.endc
+.end

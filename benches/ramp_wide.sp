@@ -1,0 +1,156 @@
+ramp_wide: wide window, slow ramp over 1.5 times the window, then three bisection steps on each transition
+* One transient. Conversions 0-1 span the encoder reset (input at the ramp's start). Conversions
+* 2..71: ramp from -120 mV to +120 mV in 70 equal steps (3.48 mV, 0.35 LSB). Three more conversions
+* hold the last input while the last ramp codes come out of the encoder. Then each of the 15
+* transitions is bisected three times inside its ramp bracket (one step = one conversion; the 15
+* transitions take turns, so each step's code, read three stops later, is known before that
+* transition's next turn). The transition is the middle of its final bracket (resolution 0.044 LSB).
+* Records: samples.txt (vd_V code of each ramp conversion) and transitions.txt (k vd_V, k = 1..15,
+* the input where the code steps from k-1 to k); tools/adc_figures.py ramp makes the figures.
+* A transition that the ramp never shows has no bracket and no record: the figures then fail.
+.include tb/tadc_env.inc
+.param tper=4n tck0=1n ibias=20u narrow=0
+.csparam tper={tper}
+.csparam tck0={tck0}
+
+Vdp vdp_s vcm dc 0
+Vdn vdn_s vcm dc 0
+
+.control
+set num_threads=1
+option reltol=1e-3
+save v(d0) v(d1) v(d2) v(d3)
+let nramp = 70
+let vlo = -0.120
+let vstep = 0.240 / (nramp - 1)
+let r0 = 2
+let rend = r0 + nramp
+let b0 = rend + 3
+let nsteps = 3
+let nconv = b0 + 15 * nsteps
+let nstop = nconv + 3
+let vin = vector(nconv) * 0
+let code = vector(nconv) * 0 - 2
+let lo = vector(16) * 0
+let hi = vector(16) * 0
+let found = vector(16) * 0
+let k = 1
+while k < nstop
+  let ts = tck0 + k * tper - 0.8e-9
+  stop when time = $&ts
+  let k = k + 1
+end
+let tend = tck0 + nstop * tper
+* input of conversion k before the bisection
+let k = 0
+while k < b0
+  let j = k - r0
+  if j < 0
+    let j = 0
+  end
+  if j > nramp - 1
+    let j = nramp - 1
+  end
+  let vin[k] = vlo + j * vstep
+  let k = k + 1
+end
+let half = vin[0] / 2
+let mhalf = -half
+alter Vdp dc = $&half
+alter Vdn dc = $&mhalf
+echo "# vd_V code" > samples.txt
+echo "# expect $&nramp" >> samples.txt
+tran 5p $&tend 0 50p
+let k = 1
+while k < nstop
+  * read the code of conversion k-3
+  let m = k - 3
+  if m >= 0
+    let n = length(time) - 1
+    let c0 = v(d0)[n]
+    let c1 = v(d1)[n]
+    let c2 = v(d2)[n]
+    let c3 = v(d3)[n]
+    let cc = c0 + 2 * c1 + 4 * c2 + 8 * c3
+    let unk = (abs(c0 - 0.5) lt 0.4) + (abs(c1 - 0.5) lt 0.4) + (abs(c2 - 0.5) lt 0.4) + (abs(c3 - 0.5) lt 0.4)
+    if unk > 0
+      let cc = -1
+    end
+    let code[m] = cc
+    if m >= r0
+      if m < rend
+        let vm = vin[m]
+        echo "$&vm $&cc" >> samples.txt
+      end
+    end
+    if m >= b0
+      * a bisection step's result: move the bracket of its transition
+      let kk = 1 + (m - b0) % 15
+      let mid = vin[m]
+      if cc >= kk
+        let hi[kk] = mid
+      else
+        let lo[kk] = mid
+      end
+    end
+  end
+  * brackets from the ramp, once its last code has been read
+  if k = b0
+    let kk = 1
+    while kk < 16
+      let j = r0
+      let found[kk] = 0
+      while j < rend
+        if code[j] >= kk
+          let found[kk] = 1
+          let hi[kk] = vin[j]
+          if j > r0
+            let lo[kk] = vin[j - 1]
+          else
+            let lo[kk] = vin[j] - vstep
+          end
+          break
+        end
+        let j = j + 1
+      end
+      let kk = kk + 1
+    end
+  end
+  * input of conversion k in the bisection
+  if k >= b0
+    if k < nconv
+      let kk = 1 + (k - b0) % 15
+      if found[kk] > 0.5
+        let vin[k] = (lo[kk] + hi[kk]) / 2
+      else
+        let vin[k] = 0
+      end
+    end
+  end
+  if k < nconv
+    let half = vin[k] / 2
+    let mhalf = -half
+    alter Vdp dc = $&half
+    alter Vdn dc = $&mhalf
+  end
+  let k = k + 1
+  resume
+end
+let nfound = 0
+let kk = 1
+while kk < 16
+  let nfound = nfound + found[kk]
+  let kk = kk + 1
+end
+echo "# k vd_V" > transitions.txt
+echo "# expect 15" >> transitions.txt
+let kk = 1
+while kk < 16
+  if found[kk] > 0.5
+    let tk = (lo[kk] + hi[kk]) / 2
+    echo "$&kk $&tk" >> transitions.txt
+  end
+  let kk = kk + 1
+end
+.endc
+.end

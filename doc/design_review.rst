@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan of the converter was reviewed before any design work by reviewers who had no part in it,
+working concrete cases by hand (Level-1 and alpha-power estimates, the kit's mismatch coefficients);
+nothing was simulated in that review. A second review of the plan added case C1. This table keeps
+each finding with the fix as built and the run that covers it. Figures quoted here name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix as built
+     - covered by
+   * - R1
+     - Vernier load units behind an NMOS switch in series with the line node charge only to
+       VDD - VT, so their share of the load, and tau, moves 0.05x to 1.8x over the corners.
+     - critical
+     - ``cells/vdl_cell.sp``: each unit is an sg13_lv NMOS capacitor with its gate on node X;
+       its source/drain is grounded by an NMOS switch (EN1, EN2). An unit that is on is inverted
+       over the whole swing of X; one that is off floats on its channel side.
+     - ``gain`` (row gain_ratio) and ``ramp_wide`` / ``ramp_narrow`` at five corners in
+       ``signoff run``; tau of one cell in both windows: ``benches/blocks/vdl_tau.sp``.
+   * - R2
+     - Code gain (VTC gain over tau) spreads 0.5x to 2.0x over the corners with one fixed bench
+       current; at the typical linearity peak the fast corner sits on the cliff.
+     - critical
+     - VDB comes from a replica of the starving stack (``cells/vtc.sp``); the bias point was
+       chosen by the five-corner Level-1 scan on the kit's per-corner VT and KP
+       (``model/scan.py``), on the plateau side, off the cliff at every corner; see C1 for the
+       replica's gate voltage.
+     - Level-1 scan (model) in ``doc/bias_point.md``; ``gain`` prints each window's code gain at
+       five corners (schematic); ``model_sndr`` (sndr row) is not built yet (pending).
+   * - R3
+     - At the Level-1 peak gm/I = 1.8 /V, so G = 2 ps/mV needs d0 = 1.1 ns, which breaks the
+       timing of one period at the slow corner.
+     - major
+     - Plateau-side bias: gm/I of the stack 3.3 /V (Level-1, typical), d0 about 0.6 ns; D_s and
+       D_h from VDB-starved stages in ``cells/clkgen.sp``.
+     - ``ramp_wide`` order and missing codes at ``slow`` (schematic, five corners).
+   * - R4
+     - Offset budget short: a 2 um2 input pair alone gives 11.7 mV 3-sigma; near the peak the
+       Vconst devices' mismatch reaches the input multiplied by 2.7 to 3.8.
+     - major
+     - Input devices 2.2 um x 2 um (4.4 um2); Vconst devices 4 x 2 um x 2 um (16 um2) at an
+       offset gain of 0.3 to 0.5 (Level-1, plateau side); starving devices of the line 9 um2;
+       arbiter input devices matched.
+     - ``offset`` row, 30 fixed seeds at typical (schematic).
+   * - R5
+     - The offset cell carries 14 load units on the N side and none on the P side: about 17 ps
+       of unmatched delay, 1.7 narrow LSB at typical.
+     - critical
+     - ``cells/vdl.sp``: both offset cells carry the same 14 units; the P side's switches are
+       off.
+     - ``convert`` narrow codes 7 and 8 at typical (row function_typ).
+   * - R6
+     - The encoder cannot correct and count between the sense amplifiers' output and the next
+       clock edge at the slow Liberty corner.
+     - major
+     - ``rtl/encoder.sv`` registers t[14:0] on the CLK rise, then corrects, counts and registers
+       d: two cycles from CLK rise to d.
+     - Co-simulated in every converter bench; the flow's slack rows (encoder_setup,
+       encoder_hold) are not built yet (pending).
+   * - R7
+     - CI CPU time: about 2,400 conversions at 8 to 30 CPU seconds each exceed the CI budget.
+     - major
+     - C measured first (README); every search runs inside one transient (one conversion a
+       step); solver settings chosen by an accuracy comparison (``doc/failures.md``).
+     - CPU per conversion and CI wall time recorded in README.
+   * - R8
+     - Unequal arbiter input loads (0.5 fF) cost about 1.5 ps per stage, 12 ps at arbiter 8.
+     - major
+     - ``cells/arbiter.sp``: A and B drive identical devices; the tie-reads-1 skew is a 5 %
+       wider feedback NMOS inside the latch.
+     - ``convert`` narrow codes 7 and 8 (function_typ) and ``offset``.
+   * - C1
+     - With VDB tracking the VTC current, gm/I of the stack at a fixed gate voltage still moves
+       the code gain over the corners by more than the SNDR window (0.75 to 1.2, a ratio of 1.6)
+       allows, and no centring fixes it.
+     - major
+     - The stack replica's input gate sits at VRG = 0.6 V, below VREF, from an rppd divider
+       (``cells/vtc.sp``): where VT rises, the replica's current falls faster than the VTC's,
+       tau lengthens and the code gain grows less. Level-1 (model, kit VT and KP at five
+       corners): code-gain spread 1.21 with VRG = 0.6 V against 1.43 with the replica at VREF.
+     - Level-1 scan (model); ``gain`` prints the code gain of each window at the five corners
+       (schematic); the five-corner check 0.75 to 1.2 before layout stands in signoff/pending
+       until every corner is inside.
