@@ -16,7 +16,9 @@ Vdn vdn_s vcm dc 0
 
 .control
 set num_threads=1
-option reltol=1e-3
+* solver: reltol 1e-3 (accuracy against CPU time, doc/failures.md); rshunt: 10 Gohm from every node to VSS so that
+* the operating point converges at slow_cold, where unit nodes behind off switches have no DC path
+option reltol=1e-3 rshunt=1e10
 save v(d0) v(d1) v(d2) v(d3)
 * schedule: window flag and vd (V) of each conversion; conversions 0-1 also span the encoder reset
 compose sch_nar values 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1
@@ -37,9 +39,19 @@ let mhalf = -half
 alter Vdn dc = $&mhalf
 echo "# narrow vd_V code" > samples.txt
 echo "# expect 16" >> samples.txt
+let bad = 0
 tran 5p $&tend 0 50p
 let k = 1
 while k < nstop
+  * the transient must have stopped exactly here (an interrupted run would put the schedule out of step)
+  let n = length(time) - 1
+  let tnow = time[n]
+  let texp = tck0 + k * tper - 0.8e-9
+  if abs(tnow - texp) gt 1e-12
+    let bad = 1
+    echo "stop $&k reached at $&tnow s, expected $&texp s"
+    break
+  end
   if k < nconv
     let half = sch_vd[k] / 2
     let mhalf = -half
@@ -68,6 +80,9 @@ while k < nstop
   end
   let k = k + 1
   resume
+end
+if bad > 0
+  echo "transient out of step" >> samples.txt
 end
 .endc
 .end

@@ -12,7 +12,9 @@ Vdn vdn_s vcm dc 0
 
 .control
 set num_threads=1
-option reltol=1e-3
+* solver: reltol 1e-3 (accuracy against CPU time, doc/failures.md); rshunt: 10 Gohm from every node to VSS so that
+* the operating point converges at slow_cold, where unit nodes behind off switches have no DC path
+option reltol=1e-3 rshunt=1e10
 save v(d0) v(d1) v(d2) v(d3)
 let b0 = 2
 let nconv = b0 + 16
@@ -40,9 +42,19 @@ alter Vdp dc = $&half
 alter Vdn dc = $&mhalf
 echo "# narrow vd_V code" > samples.txt
 echo "# expect 16" >> samples.txt
+let bad = 0
 tran 5p $&tend 0 50p
 let k = 1
 while k < nstop
+  * the transient must have stopped exactly here (an interrupted run would put the schedule out of step)
+  let n = length(time) - 1
+  let tnow = time[n]
+  let texp = tck0 + k * tper - 0.4e-9
+  if abs(tnow - texp) gt 1e-12
+    let bad = 1
+    echo "stop $&k reached at $&tnow s, expected $&texp s"
+    break
+  end
   let m = k - 3
   if m >= b0
     let n = length(time) - 1
@@ -66,6 +78,9 @@ while k < nstop
   end
   let k = k + 1
   resume
+end
+if bad > 0
+  echo "transient out of step" >> samples.txt
 end
 .endc
 .end

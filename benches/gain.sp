@@ -20,7 +20,9 @@ Vdn vdn_s vcm dc 0
 
 .control
 set num_threads=1
-option reltol=1e-3
+* solver: reltol 1e-3 (accuracy against CPU time, doc/failures.md); rshunt: 10 Gohm from every node to VSS so that
+* the operating point converges at slow_cold, where unit nodes behind off switches have no DC path
+option reltol=1e-3 rshunt=1e10
 save v(t4) v(t12)
 * the four searches: window flag, transition, bracket (V)
 compose s_nar values 0 0 1 1
@@ -55,9 +57,19 @@ end
 let tend = tck0 + (nconv + 1) * tper
 alter Vdp dc = 0
 alter Vdn dc = 0
+let bad = 0
 tran 5p $&tend 0 50p
 let k = 1
 while k < nconv + 1
+  * the transient must have stopped exactly here (an interrupted run would put the schedule out of step)
+  let n = length(time) - 1
+  let tnow = time[n]
+  let texp = tck0 + k * tper - 0.3e-9
+  if abs(tnow - texp) gt 1e-12
+    let bad = 1
+    echo "stop $&k reached at $&tnow s, expected $&texp s"
+    break
+  end
   * result of conversion k-1
   let m = k - 1
   if sid[m] >= 0
@@ -104,6 +116,9 @@ while s < 4
     echo "$&nf $&kk $&tk" >> transitions.txt
   end
   let s = s + 1
+end
+if bad > 0
+  echo "transient out of step" >> transitions.txt
 end
 .endc
 .end

@@ -18,7 +18,9 @@ Vdn vdn_s vcm dc 0
 
 .control
 set num_threads=1
-option reltol=1e-3
+* solver: reltol 1e-3 (accuracy against CPU time, doc/failures.md); rshunt: 10 Gohm from every node to VSS so that
+* the operating point converges at slow_cold, where unit nodes behind off switches have no DC path
+option reltol=1e-3 rshunt=1e10
 save v(d0) v(d1) v(d2) v(d3)
 let nramp = 70
 let vlo = -0.120
@@ -60,9 +62,19 @@ alter Vdp dc = $&half
 alter Vdn dc = $&mhalf
 echo "# vd_V code" > samples.txt
 echo "# expect $&nramp" >> samples.txt
+let bad = 0
 tran 5p $&tend 0 50p
 let k = 1
 while k < nstop
+  * the transient must have stopped exactly here (an interrupted run would put the schedule out of step)
+  let n = length(time) - 1
+  let tnow = time[n]
+  let texp = tck0 + k * tper - 0.8e-9
+  if abs(tnow - texp) gt 1e-12
+    let bad = 1
+    echo "stop $&k reached at $&tnow s, expected $&texp s"
+    break
+  end
   * read the code of conversion k-3
   let m = k - 3
   if m >= 0
@@ -151,6 +163,12 @@ while kk < 16
     echo "$&kk $&tk" >> transitions.txt
   end
   let kk = kk + 1
+end
+if bad > 0
+  echo "transient out of step" >> samples.txt
+end
+if bad > 0
+  echo "transient out of step" >> transitions.txt
 end
 .endc
 .end

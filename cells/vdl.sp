@@ -11,16 +11,24 @@
 * devices and parasitics and differ only by the switched capacitance.
 * Step cells: P side slow (EN1 = VDD, EN2 = ENW: two units in wide, one in narrow), N side fast
 * (EN1 = EN2 = VSS, both units present and off). ENW = NOT NARROW.
-* Taps P15/N15 drive a dummy cell each, so every tap sees an arbiter input plus one cell input.
-* Wire loads are estimates (1 fF per tap: tap to its arbiter input and to the next cell, about
-* 5 um of Metal2 at 0.2 fF/um) and stand until extraction.
+* Tap buffers: each line node drives the next cell and a buffer of two inverters (vdl_tap), and
+* the buffer drives the tap port and its arbiter input. A NAND-latch arbiter loads its trailing
+* input less than its leading one (the trailing input's source node floats once the other side
+* has won); on bare line nodes that made every step 1.5 to 3.6 ps longer where P leads than where
+* N leads (t(N8) - t(P8) = -22 ps at dt = 0, wide, with cells/arbiter.sp). Behind the buffers the
+* line sees the same load whatever the arbiters do; at its own tie an arbiter sees equal edges.
+* The last line nodes drive a dummy cell each, so every line node sees one cell input and one
+* buffer input.
+* Wire loads are estimates and stand until extraction: 0.5 fF on each line node (cell to next
+* cell and its buffer, abutted), 1 fF on each tap (buffer to arbiter input, about 5 um of Metal2
+* at 0.2 fF/um).
 *
 * Offset unit lengths: a unit of the offset cell adds a little less delay than a step-cell unit
 * (X of the N-side offset cell is slow, so its second inverter switches near its static trip,
 * while in a step cell X overshoots it). The 7 units on in both windows are 0.8 % longer and the
-* 7 wide-only units 3.8 % longer than the step-cell units (0.655u, 0.675u against 0.65u), which
-* brings t(N8) - t(P8) to about 0 at dt = 0 in both windows at typical (benches/blocks/vdl_line.sp,
-* run with each arbiter input behind two inverters, so that no tap's load follows the latch state).
+* 7 wide-only units 3.8 % longer than the step-cell units (0.655u, 0.675u against 0.65u). With
+* them t(N8) - t(P8) at dt = 0 is -0.4 ps in both windows at typical (benches/blocks/vdl_line.sp);
+* offset / tau still moves with the corner (more than 7 tau at the fast corners).
 *
 * The offset cell is the vdl_cell circuit with 14 load units on X in place of 2, followed by two
 * inverters. X of the N-side offset cell falls 5 to 8 times slower than that of the P side, and
@@ -70,46 +78,118 @@ XC14 U14 X   U14 VSS sg13_lv_nmos w=0.6u l=0.675u ng=2  ; load unit 14 (wide onl
 XW14 U14 ENW VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2   ; its switch: on in the wide window only (N side), off (P side)
 .ends vdl_ofs
 
+* Tap buffer: small first inverter (light, fixed load on the line node; W*L kept for matching, as
+* its delay mismatch adds to the offset of its own arbiter only), second inverter sized for an
+* arbiter input plus wire.
+.subckt vdl_tap IN OUT VDD VSS
+XT1P M   IN VDD VDD sg13_lv_pmos w=1u l=0.13u     ; first inverter: about 2 fF on the line node
+XT1N M   IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XT2P OUT M  VDD VDD sg13_lv_pmos w=1.5u l=0.13u   ; drives the arbiter input (its rising edge is the information edge)
+XT2N OUT M  VSS VSS sg13_lv_nmos w=0.75u l=0.13u
+.ends vdl_tap
+
 .subckt vdl OUTP OUTN NARROW VDB P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15
 + N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 N15 VDD VSS
 * ENW = NOT NARROW: static, drives 14 step-cell switches and 7 offset-cell switches
 XNWP ENW NARROW VDD VDD sg13_lv_pmos w=0.5u l=0.13u   ; static enable: small devices suffice
 XNWN ENW NARROW VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * offset cells
-XOP OUTP P1 VSS VSS VDB VDD VSS vdl_ofs   ; P side: 14 units, all switches off
-XON OUTN N1 VDD ENW VDB VDD VSS vdl_ofs   ; N side: 7 units always on, 7 in the wide window: +7 tau
-* step cells: tap k+1 after step cell k
-XSP1  P1  P2  VDD ENW VDB VDD VSS vdl_cell   ; slow
-XSP2  P2  P3  VDD ENW VDB VDD VSS vdl_cell   ; slow
-XSP3  P3  P4  VDD ENW VDB VDD VSS vdl_cell   ; slow
-XSP4  P4  P5  VDD ENW VDB VDD VSS vdl_cell   ; slow
-XSP5  P5  P6  VDD ENW VDB VDD VSS vdl_cell   ; slow
-XSP6  P6  P7  VDD ENW VDB VDD VSS vdl_cell   ; slow
-XSP7  P7  P8  VDD ENW VDB VDD VSS vdl_cell   ; slow
-XSP8  P8  P9  VDD ENW VDB VDD VSS vdl_cell   ; slow
-XSP9  P9  P10 VDD ENW VDB VDD VSS vdl_cell   ; slow
-XSP10 P10 P11 VDD ENW VDB VDD VSS vdl_cell   ; slow
-XSP11 P11 P12 VDD ENW VDB VDD VSS vdl_cell   ; slow
-XSP12 P12 P13 VDD ENW VDB VDD VSS vdl_cell   ; slow
-XSP13 P13 P14 VDD ENW VDB VDD VSS vdl_cell   ; slow
-XSP14 P14 P15 VDD ENW VDB VDD VSS vdl_cell   ; slow
-XSN1  N1  N2  VSS VSS VDB VDD VSS vdl_cell   ; fast
-XSN2  N2  N3  VSS VSS VDB VDD VSS vdl_cell   ; fast
-XSN3  N3  N4  VSS VSS VDB VDD VSS vdl_cell   ; fast
-XSN4  N4  N5  VSS VSS VDB VDD VSS vdl_cell   ; fast
-XSN5  N5  N6  VSS VSS VDB VDD VSS vdl_cell   ; fast
-XSN6  N6  N7  VSS VSS VDB VDD VSS vdl_cell   ; fast
-XSN7  N7  N8  VSS VSS VDB VDD VSS vdl_cell   ; fast
-XSN8  N8  N9  VSS VSS VDB VDD VSS vdl_cell   ; fast
-XSN9  N9  N10 VSS VSS VDB VDD VSS vdl_cell   ; fast
-XSN10 N10 N11 VSS VSS VDB VDD VSS vdl_cell   ; fast
-XSN11 N11 N12 VSS VSS VDB VDD VSS vdl_cell   ; fast
-XSN12 N12 N13 VSS VSS VDB VDD VSS vdl_cell   ; fast
-XSN13 N13 N14 VSS VSS VDB VDD VSS vdl_cell   ; fast
-XSN14 N14 N15 VSS VSS VDB VDD VSS vdl_cell   ; fast
-* dummy loads on the last taps: one cell input each, as every other tap sees
-XDP P15 PD VDD ENW VDB VDD VSS vdl_cell   ; dummy, slow like the P cells
-XDN N15 ND VSS VSS VDB VDD VSS vdl_cell   ; dummy, fast like the N cells
+XOP OUTP LP1 VSS VSS VDB VDD VSS vdl_ofs   ; P side: 14 units, all switches off
+XON OUTN LN1 VDD ENW VDB VDD VSS vdl_ofs   ; N side: 7 units always on, 7 in the wide window: +7 tau
+* step cells: line node k+1 after step cell k
+XSP1  LP1  LP2  VDD ENW VDB VDD VSS vdl_cell   ; slow
+XSP2  LP2  LP3  VDD ENW VDB VDD VSS vdl_cell   ; slow
+XSP3  LP3  LP4  VDD ENW VDB VDD VSS vdl_cell   ; slow
+XSP4  LP4  LP5  VDD ENW VDB VDD VSS vdl_cell   ; slow
+XSP5  LP5  LP6  VDD ENW VDB VDD VSS vdl_cell   ; slow
+XSP6  LP6  LP7  VDD ENW VDB VDD VSS vdl_cell   ; slow
+XSP7  LP7  LP8  VDD ENW VDB VDD VSS vdl_cell   ; slow
+XSP8  LP8  LP9  VDD ENW VDB VDD VSS vdl_cell   ; slow
+XSP9  LP9  LP10 VDD ENW VDB VDD VSS vdl_cell   ; slow
+XSP10 LP10 LP11 VDD ENW VDB VDD VSS vdl_cell   ; slow
+XSP11 LP11 LP12 VDD ENW VDB VDD VSS vdl_cell   ; slow
+XSP12 LP12 LP13 VDD ENW VDB VDD VSS vdl_cell   ; slow
+XSP13 LP13 LP14 VDD ENW VDB VDD VSS vdl_cell   ; slow
+XSP14 LP14 LP15 VDD ENW VDB VDD VSS vdl_cell   ; slow
+XSN1  LN1  LN2  VSS VSS VDB VDD VSS vdl_cell   ; fast
+XSN2  LN2  LN3  VSS VSS VDB VDD VSS vdl_cell   ; fast
+XSN3  LN3  LN4  VSS VSS VDB VDD VSS vdl_cell   ; fast
+XSN4  LN4  LN5  VSS VSS VDB VDD VSS vdl_cell   ; fast
+XSN5  LN5  LN6  VSS VSS VDB VDD VSS vdl_cell   ; fast
+XSN6  LN6  LN7  VSS VSS VDB VDD VSS vdl_cell   ; fast
+XSN7  LN7  LN8  VSS VSS VDB VDD VSS vdl_cell   ; fast
+XSN8  LN8  LN9  VSS VSS VDB VDD VSS vdl_cell   ; fast
+XSN9  LN9  LN10 VSS VSS VDB VDD VSS vdl_cell   ; fast
+XSN10 LN10 LN11 VSS VSS VDB VDD VSS vdl_cell   ; fast
+XSN11 LN11 LN12 VSS VSS VDB VDD VSS vdl_cell   ; fast
+XSN12 LN12 LN13 VSS VSS VDB VDD VSS vdl_cell   ; fast
+XSN13 LN13 LN14 VSS VSS VDB VDD VSS vdl_cell   ; fast
+XSN14 LN14 LN15 VSS VSS VDB VDD VSS vdl_cell   ; fast
+* dummy loads on the last line nodes: one cell input each, as every other line node sees
+XDP LP15 PD VDD ENW VDB VDD VSS vdl_cell   ; dummy, slow like the P cells
+XDN LN15 ND VSS VSS VDB VDD VSS vdl_cell   ; dummy, fast like the N cells
+* tap buffers
+XTP1  LP1  P1  VDD VSS vdl_tap
+XTP2  LP2  P2  VDD VSS vdl_tap
+XTP3  LP3  P3  VDD VSS vdl_tap
+XTP4  LP4  P4  VDD VSS vdl_tap
+XTP5  LP5  P5  VDD VSS vdl_tap
+XTP6  LP6  P6  VDD VSS vdl_tap
+XTP7  LP7  P7  VDD VSS vdl_tap
+XTP8  LP8  P8  VDD VSS vdl_tap
+XTP9  LP9  P9  VDD VSS vdl_tap
+XTP10 LP10 P10 VDD VSS vdl_tap
+XTP11 LP11 P11 VDD VSS vdl_tap
+XTP12 LP12 P12 VDD VSS vdl_tap
+XTP13 LP13 P13 VDD VSS vdl_tap
+XTP14 LP14 P14 VDD VSS vdl_tap
+XTP15 LP15 P15 VDD VSS vdl_tap
+XTN1  LN1  N1  VDD VSS vdl_tap
+XTN2  LN2  N2  VDD VSS vdl_tap
+XTN3  LN3  N3  VDD VSS vdl_tap
+XTN4  LN4  N4  VDD VSS vdl_tap
+XTN5  LN5  N5  VDD VSS vdl_tap
+XTN6  LN6  N6  VDD VSS vdl_tap
+XTN7  LN7  N7  VDD VSS vdl_tap
+XTN8  LN8  N8  VDD VSS vdl_tap
+XTN9  LN9  N9  VDD VSS vdl_tap
+XTN10 LN10 N10 VDD VSS vdl_tap
+XTN11 LN11 N11 VDD VSS vdl_tap
+XTN12 LN12 N12 VDD VSS vdl_tap
+XTN13 LN13 N13 VDD VSS vdl_tap
+XTN14 LN14 N14 VDD VSS vdl_tap
+XTN15 LN15 N15 VDD VSS vdl_tap
+* estimated wire loads
+Cw_lp1 LP1 VSS 0.5f   ; estimated wire load
+Cw_lp2 LP2 VSS 0.5f   ; estimated wire load
+Cw_lp3 LP3 VSS 0.5f   ; estimated wire load
+Cw_lp4 LP4 VSS 0.5f   ; estimated wire load
+Cw_lp5 LP5 VSS 0.5f   ; estimated wire load
+Cw_lp6 LP6 VSS 0.5f   ; estimated wire load
+Cw_lp7 LP7 VSS 0.5f   ; estimated wire load
+Cw_lp8 LP8 VSS 0.5f   ; estimated wire load
+Cw_lp9 LP9 VSS 0.5f   ; estimated wire load
+Cw_lp10 LP10 VSS 0.5f   ; estimated wire load
+Cw_lp11 LP11 VSS 0.5f   ; estimated wire load
+Cw_lp12 LP12 VSS 0.5f   ; estimated wire load
+Cw_lp13 LP13 VSS 0.5f   ; estimated wire load
+Cw_lp14 LP14 VSS 0.5f   ; estimated wire load
+Cw_lp15 LP15 VSS 0.5f   ; estimated wire load
+Cw_ln1 LN1 VSS 0.5f   ; estimated wire load
+Cw_ln2 LN2 VSS 0.5f   ; estimated wire load
+Cw_ln3 LN3 VSS 0.5f   ; estimated wire load
+Cw_ln4 LN4 VSS 0.5f   ; estimated wire load
+Cw_ln5 LN5 VSS 0.5f   ; estimated wire load
+Cw_ln6 LN6 VSS 0.5f   ; estimated wire load
+Cw_ln7 LN7 VSS 0.5f   ; estimated wire load
+Cw_ln8 LN8 VSS 0.5f   ; estimated wire load
+Cw_ln9 LN9 VSS 0.5f   ; estimated wire load
+Cw_ln10 LN10 VSS 0.5f   ; estimated wire load
+Cw_ln11 LN11 VSS 0.5f   ; estimated wire load
+Cw_ln12 LN12 VSS 0.5f   ; estimated wire load
+Cw_ln13 LN13 VSS 0.5f   ; estimated wire load
+Cw_ln14 LN14 VSS 0.5f   ; estimated wire load
+Cw_ln15 LN15 VSS 0.5f   ; estimated wire load
 Cw_p1 P1 VSS 1f   ; estimated wire load
 Cw_p2 P2 VSS 1f   ; estimated wire load
 Cw_p3 P3 VSS 1f   ; estimated wire load

@@ -16,7 +16,7 @@
 *    kickback from X. Its own VT mismatch then reaches the input x0.01 only.
 *
 * Offset (input-referred, per device, from a 10 mV gate step on half P, schematic, typical):
-* M3 x1, output PMOS x0.33, output NMOS x0.19, M4 x0.014, everything else < x0.01. The output
+* M3 x1, output PMOS x0.32, output NMOS x0.18, M4 x0.013, everything else < x0.01. The output
 * inverter's trip point is seen through the slope of X (input-referred trip error = trip
 * error / ((VDD - trip) * gm/I), about / 2), so its devices are sized for matching, not speed.
 *
@@ -27,8 +27,8 @@
 * triode, DC stack current 33 uA at VREF with X at 0.8 V, gm/I of the stack 3.3 /V).
 * Within one ramp the stack does not reach its DC state: node S starts at VSS and carries
 * about 0.25 pF (mostly M4's channel to its decoupled gate), so it rises only 0.06 V by the
-* trip at IBIAS 20 uA and 0.16 V at 2 uA. The VTC's gain and d0 therefore move little with
-* IBIAS (schematic, typical: 2.28 ps/mV at 2 uA, 2.00 at 20 uA, 1.89 at 60 uA), unlike the
+* trip at IBIAS 20 uA and 0.14 V at 2 uA. The VTC's gain and d0 therefore move little with
+* IBIAS (schematic, typical: 2.29 ps/mV at 2 uA, 2.00 at 20 uA, 1.89 at 60 uA), unlike the
 * DC stack (gm/I 0.5 /V at 4 uA, 3.7 /V at 60 uA).
 *
 * VDB (bias of every starved delay stage): a copy of one half's stack, clock device held on,
@@ -40,6 +40,9 @@
 * 2x over the corners. With the replica gate below VREF its current falls faster than the
 * VTC's when VT rises, which lengthens tau where gm/I grows, so the corner spread of the
 * code gain shrinks (first-order stationary where the offset is a third of the overdrive).
+* Run so far (schematic): G x I(VDB) over the five corners, a stand-in for the code gain that
+* takes tau as 1/I(VDB), spans 0.70..1.21 of typical with VRG = 0.6 V and 0.69..1.19 with
+* VRG = VREF; tau of the real line at the corners decides.
 *
 * Parameters: nf4 = Vconst fingers per half, w4u/l4 = Vconst unit finger (also the replica
 * diode's finger), nfr = replica diode fingers.
@@ -59,15 +62,15 @@ XRGB  VRG VSS VSS rppd w=0.5u l=288u                                ; divider bo
 XMCKR DR VDD AR VSS sg13_lv_nmos w=1.5u l=0.5u                      ; copy of the clock device, held on
 XMINR AR VRG SR VSS sg13_lv_nmos w=2.4u l=1.85u                     ; copy of the input device, gate at VRG
 XMCSR SR VCONST VSS VSS sg13_lv_nmos w={nf4*w4u} l={l4} ng={nf4}    ; copy of the Vconst device
-XMPR1 DR DR VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2                   ; mirror input: replica drain near 0.67 V (X mid-ramp)
+XMPR1 DR DR VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2                   ; mirror input: replica drain at 0.66 V (X mid-ramp), 21 uA at typical
 XMPR2 DB0 DR VDD VDD sg13_lv_pmos w=3.3u l=0.5u ng=1                ; mirror output: 3.3/8 by size, about 0.47 with its higher VSD: 10 uA at typical
 XMDB  DB0 DB0 VSS VSS sg13_lv_nmos w=1u l=0.3u                      ; the VDB diode (convention: 10 uA at typical)
 XRDB  DB0 VDB VSS rppd w=0.5u l=40u                                 ; about 21 kohm: isolates the diode from the delay cells' kickback
 XCDB  VSS VDB VSS VSS sg13_lv_nmos w=20u l=2.5u ng=4                ; MOS decoupling on VDB, about 0.5 pF
 
 * ---- Reset of OUT -------------------------------------------------------------------------------
-* The output inverter is sized for matching (long devices), so its pull-down is slow, and
-* its PMOS couples X's precharge edge into OUT. A reset NMOS on each OUT, driven by CLKV
+* The output inverter's devices are large for matching: its PMOS couples X's precharge edge
+* into OUT (OUT above VDD, then a slow fall at slow). A reset NMOS on each OUT, driven by CLKV
 * inverted, pulls OUT low as soon as CLKV falls (recovery of the line's low phase).
 XMBP  CLKVB CLKV VDD VDD sg13_lv_pmos w=1u l=0.13u                  ; CLKV inverted, shared by both halves
 XMBN  CLKVB CLKV VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -83,8 +86,8 @@ XMHP  XP OUTP HP VSS sg13_lv_nmos w=1.5u l=0.13u                    ; discharge 
 XMHFP HP CLKV VSS VSS sg13_lv_nmos w=1.5u l=0.13u                   ; helper foot: off in precharge, so the helper never fights the PMOS
 XCXP  VSS XP VSS VSS sg13_lv_nmos w=0.67u l=0.3u                    ; trim of the timing capacitance (X: about 40 fF, mostly the output inverter): G = 2.0 ps/mV
 Cw_xp XP VSS 1.5f                                                   ; estimated wire load: node X, ~8 um
-XMOPP OUTP XP VDD VDD sg13_lv_pmos w=6u l=0.25u                      ; output inverter, information edge: W*L 1.5 um2 (trip matching), drives one vdl_cell input plus wire
-XMONP OUTP XP VSS VSS sg13_lv_nmos w=1.4u l=0.5u                      ; output inverter pull-down: W*L 0.7 um2 (trip matching), holds OUT low during the ramp
+XMOPP OUTP XP VDD VDD sg13_lv_pmos w=6u l=0.25u                     ; output inverter, information edge: W*L 1.5 um2 for trip matching, W/L 24 to drive a vdl_cell input plus wire
+XMONP OUTP XP VSS VSS sg13_lv_nmos w=1.4u l=0.5u                    ; output inverter pull-down: W*L 0.7 um2 for trip matching, holds OUT low during the ramp
 
 * ---- Half-cell N (VINN -> OUTN), identical --------------------------------------------------
 XMPCN XN CLKV VDD VDD sg13_lv_pmos w=1.5u l=0.13u

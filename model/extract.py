@@ -28,7 +28,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import corners as kc  # noqa: E402
 
-LENGTHS_UM = [0.13, 0.3, 0.5, 1.0, 2.0]   # lengths the cells use or may use
+LENGTHS_UM = [0.13, 0.3, 0.5, 1.0, 2.0, 3.0]   # lengths the cells use or may use
 WIDTH_PER_L = 4.0                          # W = 4 L: four squares, wide enough to keep narrow-width effects small
 I1_PER_SQ = 8e-6
 I2_PER_SQ = 24e-6

@@ -27,8 +27,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # Design point of cells/vtc.sp (um, A). Input devices M3: W3/L3; Vconst devices M4: W4/L4; replica
 # of M4 fed by IBIAS: Wr (same L). Replica stack gate at VRG = VRG_RATIO * VREF.
-DESIGN = {"w3": 2.2, "l3": 2.0, "w4": 8.0, "l4": 2.0, "wr": 2.0, "ibias": 20e-6, "vrg_ratio": 0.6 / 0.7}
-RATIOS = [1.0, 2.0, 8.0 / 2.2, 8.0]
+DESIGN = {"w3": 2.4, "l3": 1.85, "w4": 12.0, "l4": 3.0, "wr": 3.0, "ibias": 20e-6, "vrg_ratio": 0.6 / 0.7}
+RATIOS = [1.0, 2.0, 12.0 / 2.4, 8.0]
 IBIAS_UA = [round(x, 2) for x in np.geomspace(2.0, 200.0, 41)]
 FIELDS = ["w4_over_w3", "ibias_uA", "corner", "vconst", "enob", "code_gain", "gm_over_i", "offset_gain",
           "sat_margin_mV", "d0_rel"]
@@ -83,7 +83,7 @@ def read_psp_sweep(path):
     with open(path) as fh:
         for lineno, line in enumerate(fh, 1):
             parts = line.split()
-            if not parts or parts[0].startswith("#"):
+            if not parts or parts[0].startswith("#") or parts == ["ibias_uA", "vconst_V", "vd_mV", "dt_ps"]:
                 continue
             if len(parts) != 4:
                 raise ValueError(f"{path}:{lineno}: expected 4 columns, got {len(parts)}")
@@ -126,7 +126,7 @@ def plot(rows, psp, png, design=DESIGN):
     ax2.axhspan(0.75 / 0.95, 1.2 / 0.95, color="green", alpha=0.08)
     ax1.legend(fontsize=6)
     ax2.legend(fontsize=6)
-    fig.suptitle(f"VTC bias scan, W4/W3 = {k0:g}, VRG = {design['vrg_ratio']:g} VREF (model: Level-1; dots: PSP)", fontsize=9)
+    fig.suptitle(f"VTC bias scan, W4/W3 = {k0:g}, VRG = {design['vrg_ratio']:.3f} VREF (model: Level-1; dots: PSP)", fontsize=9)
     fig.tight_layout()
     fig.savefig(png)
 

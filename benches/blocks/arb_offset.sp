@@ -1,11 +1,12 @@
 arb_offset: input-referred time offset of 15 arbiters by bisection inside one transient
-* Each arbiter has its own two taps: sg13_lv inverters loaded by the arbiter, an inverter standing
-* for the next delay cell and wire (bench devices carry no mismatch: mm_ok=0). The sources are
+* Each arbiter has its own two taps: sg13_lv inverters loaded by the arbiter, the next delay cell's
+* input devices and wire (bench devices carry no mismatch: mm_ok=0). The sources are
 * 50 ps ramps: A rises at 1.7 + 4n ns (50 %), B rises s ps earlier, s set each cycle through the DC
 * source VCBk. s = t_A - t_B follows a bisection: T = 1 (A won) -> s grows by the step, T = 0 -> s
 * shrinks; the step starts at 4 ps and halves each cycle (8 steps). The offset is the split at which
-* T flips; positive means a tie reads 1. CLKS from the clkgen; T read 0.6 ns after CLKS rises. Run with
-* mismatch samples, the spread of offset_ps_k over k and samples is the arbiter's offset sigma.
+* T flips; positive means a tie reads 1. CLKS from the clkgen; T is read 60 ps before the next CLK rise
+* (the encoder's register time); the taps fall 3.95 ns into each cycle. Run with mismatch samples,
+* the spread of offset_ps_k over k and samples is the arbiter's offset sigma.
 .include ../../cells/clkgen.sp
 .include ../../cells/arbiter.sp
 .include ../../cells/vtc.sp
@@ -43,107 +44,107 @@ XL2 NX TAP VSS VSS sg13_lv_nmos w=1.5u l=0.13u mm_ok=0
 Cw_tap TAP VSS 1f ; estimated wire load
 .ends tap
 
-BA1 sa1 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p)/50p))*min(1, max(0, (3825p - (time - 4n*floor(time/4n)))/50p))
+BA1 sa1 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p)/50p))*min(1, max(0, (3975p - (time - 4n*floor(time/4n)))/50p))
 VCB1 cb1 0 0
-BB1 sb1 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p + v(cb1)*1p)/50p))*min(1, max(0, (3825p - v(cb1)*1p - (time - 4n*floor(time/4n)))/50p))
+BB1 sb1 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p + v(cb1)*1p)/50p))*min(1, max(0, (3975p - v(cb1)*1p - (time - 4n*floor(time/4n)))/50p))
 XTA1 sa1 a1 vdd 0 tap
 XTB1 sb1 b1 vdd 0 tap
 XA1 a1 b1 clks t1 vdd 0 arbiter
 Cw_t1 t1 0 3f ; estimated wire load
-BA2 sa2 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p)/50p))*min(1, max(0, (3825p - (time - 4n*floor(time/4n)))/50p))
+BA2 sa2 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p)/50p))*min(1, max(0, (3975p - (time - 4n*floor(time/4n)))/50p))
 VCB2 cb2 0 0
-BB2 sb2 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p + v(cb2)*1p)/50p))*min(1, max(0, (3825p - v(cb2)*1p - (time - 4n*floor(time/4n)))/50p))
+BB2 sb2 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p + v(cb2)*1p)/50p))*min(1, max(0, (3975p - v(cb2)*1p - (time - 4n*floor(time/4n)))/50p))
 XTA2 sa2 a2 vdd 0 tap
 XTB2 sb2 b2 vdd 0 tap
 XA2 a2 b2 clks t2 vdd 0 arbiter
 Cw_t2 t2 0 3f ; estimated wire load
-BA3 sa3 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p)/50p))*min(1, max(0, (3825p - (time - 4n*floor(time/4n)))/50p))
+BA3 sa3 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p)/50p))*min(1, max(0, (3975p - (time - 4n*floor(time/4n)))/50p))
 VCB3 cb3 0 0
-BB3 sb3 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p + v(cb3)*1p)/50p))*min(1, max(0, (3825p - v(cb3)*1p - (time - 4n*floor(time/4n)))/50p))
+BB3 sb3 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p + v(cb3)*1p)/50p))*min(1, max(0, (3975p - v(cb3)*1p - (time - 4n*floor(time/4n)))/50p))
 XTA3 sa3 a3 vdd 0 tap
 XTB3 sb3 b3 vdd 0 tap
 XA3 a3 b3 clks t3 vdd 0 arbiter
 Cw_t3 t3 0 3f ; estimated wire load
-BA4 sa4 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p)/50p))*min(1, max(0, (3825p - (time - 4n*floor(time/4n)))/50p))
+BA4 sa4 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p)/50p))*min(1, max(0, (3975p - (time - 4n*floor(time/4n)))/50p))
 VCB4 cb4 0 0
-BB4 sb4 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p + v(cb4)*1p)/50p))*min(1, max(0, (3825p - v(cb4)*1p - (time - 4n*floor(time/4n)))/50p))
+BB4 sb4 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p + v(cb4)*1p)/50p))*min(1, max(0, (3975p - v(cb4)*1p - (time - 4n*floor(time/4n)))/50p))
 XTA4 sa4 a4 vdd 0 tap
 XTB4 sb4 b4 vdd 0 tap
 XA4 a4 b4 clks t4 vdd 0 arbiter
 Cw_t4 t4 0 3f ; estimated wire load
-BA5 sa5 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p)/50p))*min(1, max(0, (3825p - (time - 4n*floor(time/4n)))/50p))
+BA5 sa5 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p)/50p))*min(1, max(0, (3975p - (time - 4n*floor(time/4n)))/50p))
 VCB5 cb5 0 0
-BB5 sb5 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p + v(cb5)*1p)/50p))*min(1, max(0, (3825p - v(cb5)*1p - (time - 4n*floor(time/4n)))/50p))
+BB5 sb5 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p + v(cb5)*1p)/50p))*min(1, max(0, (3975p - v(cb5)*1p - (time - 4n*floor(time/4n)))/50p))
 XTA5 sa5 a5 vdd 0 tap
 XTB5 sb5 b5 vdd 0 tap
 XA5 a5 b5 clks t5 vdd 0 arbiter
 Cw_t5 t5 0 3f ; estimated wire load
-BA6 sa6 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p)/50p))*min(1, max(0, (3825p - (time - 4n*floor(time/4n)))/50p))
+BA6 sa6 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p)/50p))*min(1, max(0, (3975p - (time - 4n*floor(time/4n)))/50p))
 VCB6 cb6 0 0
-BB6 sb6 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p + v(cb6)*1p)/50p))*min(1, max(0, (3825p - v(cb6)*1p - (time - 4n*floor(time/4n)))/50p))
+BB6 sb6 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p + v(cb6)*1p)/50p))*min(1, max(0, (3975p - v(cb6)*1p - (time - 4n*floor(time/4n)))/50p))
 XTA6 sa6 a6 vdd 0 tap
 XTB6 sb6 b6 vdd 0 tap
 XA6 a6 b6 clks t6 vdd 0 arbiter
 Cw_t6 t6 0 3f ; estimated wire load
-BA7 sa7 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p)/50p))*min(1, max(0, (3825p - (time - 4n*floor(time/4n)))/50p))
+BA7 sa7 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p)/50p))*min(1, max(0, (3975p - (time - 4n*floor(time/4n)))/50p))
 VCB7 cb7 0 0
-BB7 sb7 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p + v(cb7)*1p)/50p))*min(1, max(0, (3825p - v(cb7)*1p - (time - 4n*floor(time/4n)))/50p))
+BB7 sb7 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p + v(cb7)*1p)/50p))*min(1, max(0, (3975p - v(cb7)*1p - (time - 4n*floor(time/4n)))/50p))
 XTA7 sa7 a7 vdd 0 tap
 XTB7 sb7 b7 vdd 0 tap
 XA7 a7 b7 clks t7 vdd 0 arbiter
 Cw_t7 t7 0 3f ; estimated wire load
-BA8 sa8 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p)/50p))*min(1, max(0, (3825p - (time - 4n*floor(time/4n)))/50p))
+BA8 sa8 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p)/50p))*min(1, max(0, (3975p - (time - 4n*floor(time/4n)))/50p))
 VCB8 cb8 0 0
-BB8 sb8 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p + v(cb8)*1p)/50p))*min(1, max(0, (3825p - v(cb8)*1p - (time - 4n*floor(time/4n)))/50p))
+BB8 sb8 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p + v(cb8)*1p)/50p))*min(1, max(0, (3975p - v(cb8)*1p - (time - 4n*floor(time/4n)))/50p))
 XTA8 sa8 a8 vdd 0 tap
 XTB8 sb8 b8 vdd 0 tap
 XA8 a8 b8 clks t8 vdd 0 arbiter
 Cw_t8 t8 0 3f ; estimated wire load
-BA9 sa9 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p)/50p))*min(1, max(0, (3825p - (time - 4n*floor(time/4n)))/50p))
+BA9 sa9 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p)/50p))*min(1, max(0, (3975p - (time - 4n*floor(time/4n)))/50p))
 VCB9 cb9 0 0
-BB9 sb9 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p + v(cb9)*1p)/50p))*min(1, max(0, (3825p - v(cb9)*1p - (time - 4n*floor(time/4n)))/50p))
+BB9 sb9 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p + v(cb9)*1p)/50p))*min(1, max(0, (3975p - v(cb9)*1p - (time - 4n*floor(time/4n)))/50p))
 XTA9 sa9 a9 vdd 0 tap
 XTB9 sb9 b9 vdd 0 tap
 XA9 a9 b9 clks t9 vdd 0 arbiter
 Cw_t9 t9 0 3f ; estimated wire load
-BA10 sa10 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p)/50p))*min(1, max(0, (3825p - (time - 4n*floor(time/4n)))/50p))
+BA10 sa10 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p)/50p))*min(1, max(0, (3975p - (time - 4n*floor(time/4n)))/50p))
 VCB10 cb10 0 0
-BB10 sb10 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p + v(cb10)*1p)/50p))*min(1, max(0, (3825p - v(cb10)*1p - (time - 4n*floor(time/4n)))/50p))
+BB10 sb10 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p + v(cb10)*1p)/50p))*min(1, max(0, (3975p - v(cb10)*1p - (time - 4n*floor(time/4n)))/50p))
 XTA10 sa10 a10 vdd 0 tap
 XTB10 sb10 b10 vdd 0 tap
 XA10 a10 b10 clks t10 vdd 0 arbiter
 Cw_t10 t10 0 3f ; estimated wire load
-BA11 sa11 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p)/50p))*min(1, max(0, (3825p - (time - 4n*floor(time/4n)))/50p))
+BA11 sa11 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p)/50p))*min(1, max(0, (3975p - (time - 4n*floor(time/4n)))/50p))
 VCB11 cb11 0 0
-BB11 sb11 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p + v(cb11)*1p)/50p))*min(1, max(0, (3825p - v(cb11)*1p - (time - 4n*floor(time/4n)))/50p))
+BB11 sb11 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p + v(cb11)*1p)/50p))*min(1, max(0, (3975p - v(cb11)*1p - (time - 4n*floor(time/4n)))/50p))
 XTA11 sa11 a11 vdd 0 tap
 XTB11 sb11 b11 vdd 0 tap
 XA11 a11 b11 clks t11 vdd 0 arbiter
 Cw_t11 t11 0 3f ; estimated wire load
-BA12 sa12 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p)/50p))*min(1, max(0, (3825p - (time - 4n*floor(time/4n)))/50p))
+BA12 sa12 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p)/50p))*min(1, max(0, (3975p - (time - 4n*floor(time/4n)))/50p))
 VCB12 cb12 0 0
-BB12 sb12 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p + v(cb12)*1p)/50p))*min(1, max(0, (3825p - v(cb12)*1p - (time - 4n*floor(time/4n)))/50p))
+BB12 sb12 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p + v(cb12)*1p)/50p))*min(1, max(0, (3975p - v(cb12)*1p - (time - 4n*floor(time/4n)))/50p))
 XTA12 sa12 a12 vdd 0 tap
 XTB12 sb12 b12 vdd 0 tap
 XA12 a12 b12 clks t12 vdd 0 arbiter
 Cw_t12 t12 0 3f ; estimated wire load
-BA13 sa13 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p)/50p))*min(1, max(0, (3825p - (time - 4n*floor(time/4n)))/50p))
+BA13 sa13 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p)/50p))*min(1, max(0, (3975p - (time - 4n*floor(time/4n)))/50p))
 VCB13 cb13 0 0
-BB13 sb13 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p + v(cb13)*1p)/50p))*min(1, max(0, (3825p - v(cb13)*1p - (time - 4n*floor(time/4n)))/50p))
+BB13 sb13 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p + v(cb13)*1p)/50p))*min(1, max(0, (3975p - v(cb13)*1p - (time - 4n*floor(time/4n)))/50p))
 XTA13 sa13 a13 vdd 0 tap
 XTB13 sb13 b13 vdd 0 tap
 XA13 a13 b13 clks t13 vdd 0 arbiter
 Cw_t13 t13 0 3f ; estimated wire load
-BA14 sa14 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p)/50p))*min(1, max(0, (3825p - (time - 4n*floor(time/4n)))/50p))
+BA14 sa14 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p)/50p))*min(1, max(0, (3975p - (time - 4n*floor(time/4n)))/50p))
 VCB14 cb14 0 0
-BB14 sb14 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p + v(cb14)*1p)/50p))*min(1, max(0, (3825p - v(cb14)*1p - (time - 4n*floor(time/4n)))/50p))
+BB14 sb14 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p + v(cb14)*1p)/50p))*min(1, max(0, (3975p - v(cb14)*1p - (time - 4n*floor(time/4n)))/50p))
 XTA14 sa14 a14 vdd 0 tap
 XTB14 sb14 b14 vdd 0 tap
 XA14 a14 b14 clks t14 vdd 0 arbiter
 Cw_t14 t14 0 3f ; estimated wire load
-BA15 sa15 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p)/50p))*min(1, max(0, (3825p - (time - 4n*floor(time/4n)))/50p))
+BA15 sa15 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p)/50p))*min(1, max(0, (3975p - (time - 4n*floor(time/4n)))/50p))
 VCB15 cb15 0 0
-BB15 sb15 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p + v(cb15)*1p)/50p))*min(1, max(0, (3825p - v(cb15)*1p - (time - 4n*floor(time/4n)))/50p))
+BB15 sb15 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p + v(cb15)*1p)/50p))*min(1, max(0, (3975p - v(cb15)*1p - (time - 4n*floor(time/4n)))/50p))
 XTA15 sa15 a15 vdd 0 tap
 XTB15 sb15 b15 vdd 0 tap
 XA15 a15 b15 clks t15 vdd 0 arbiter
@@ -154,26 +155,26 @@ Cw_t15 t15 0 3f ; estimated wire load
 set num_threads=1
 option method=gear reltol=1e-4
 save v(vdd) v(clks) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
-stop when time = 7.9n
-stop when time = 11.9n
-stop when time = 15.9n
-stop when time = 19.9n
-stop when time = 23.9n
-stop when time = 27.9n
-stop when time = 31.9n
-stop when time = 35.9n
+stop when time = 8.45n
+stop when time = 12.45n
+stop when time = 16.45n
+stop when time = 20.45n
+stop when time = 24.45n
+stop when time = 28.45n
+stop when time = 32.45n
+stop when time = 36.45n
 * control vectors are named m_* so that none hides a node voltage; meas prints go to /dev/null,
 * the figures are the echo lines
 let m_sp = vector(15)*0
 let m_step = 4
 let m_bad = 0
 let m_ncyc = 1
-tran 2p 40n
+tran 2p 40.55n
 meas tran m_vsup avg v(vdd) from=0.1n to=0.2n > /dev/null
 let m_vh = m_vsup/2
 * cycle 0 sets the latches; cycles 1.. are bisection steps
 while m_ncyc le 8
-  let m_tread = (3.9 + 4*m_ncyc)*1e-9 - 10p
+  let m_tread = (4.5 + 4*m_ncyc)*1e-9 - 60p
   if m_ncyc gt 1
     let m_k = 1
     while m_k le 15
@@ -203,7 +204,7 @@ while m_ncyc le 8
 end
 * last read (cycle 9): the split after the final step is the offset estimate (within 4 ps / 2^7)
 let m_k = 1
-let m_tlast = 39.9n - 10p
+let m_tlast = 40.5n - 60p
 while m_k le 15
   let m_tv = -1
   meas tran m_tv find v(t$&m_k) at=m_tlast > /dev/null

@@ -2,14 +2,15 @@ arb_split: 15 arbiters on one clkgen: splits between rising taps, tie, hold, set
 * Cycles n = 0..4: CLK rises at 0.5 + 4n ns (50 %); CLKS rises about 3.3 + 4n ns at typical.
 * A split is s = t_A - t_B at the sources (the taps repeat it); T = 1 means A won.
 * Arbiters 1-8 (split): s = -|s| in even cycles, +|s| in odd ones; taps rise 1.2 ns after CLK rises
-* and fall 0.5 ns after the nominal CLKS rise. Read in cycles 1 (+|s|) and 2 (-|s|).
+* and fall 3.95 ns into each cycle (after CLKS at every corner). Read in cycles 1 (+|s|) and 2 (-|s|).
 * Arbiters 9-12 (hold) and 13-15 (setup) are set in cycles 2 and 3 from the CLKS rise and the tap
 * delays measured in cycle 1, so that they hold at every corner: hold h, the leading tap (B in cycle 2,
 * A in cycle 3) leads by 100 ps and falls h ps after CLKS rises, the other 100 ps later; setup d, a 1 ps
-* split (+1 ps in cycle 2, -1 ps in cycle 3) whose later tap rises d ps before CLKS rises.
+* split (+1 ps in cycle 2, -1 ps in cycle 3) whose later tap rises d ps before CLKS rises, both taps
+* falling 0.3 ns after CLKS (at most 3.95 ns into the cycle).
 * Each tap is an inverter loaded by the arbiter, the next delay cell's input devices and wire (bench
 * devices carry no mismatch: mm_ok=0). T is read at the encoder's register time (the next CLK rise) and
-* must stay at its value from 0.6 ns after CLKS rises to the next CLKS rise.
+* must stay at its value from 0.1 ns before that to the next CLKS rise.
 .include ../../cells/clkgen.sp
 .include ../../cells/arbiter.sp
 .include ../../cells/vtc.sp
@@ -49,73 +50,73 @@ Cw_tap TAP VSS 1f ; estimated wire load
 .ends tap
 
 * arbiter 1: |split| 0 ps
-VAE1 sae1 0 pulse(0 {vdd} 1675.0000p 50p 50p 2050.0000p 8n)
-VAO1 sa1 sae1 pulse(0 {vdd} 5675.0000p 50p 50p 2050.0000p 8n)
-VBE1 sbe1 0 pulse(0 {vdd} 1675.0000p 50p 50p 2050.0000p 8n)
-VBO1 sb1 sbe1 pulse(0 {vdd} 5675.0000p 50p 50p 2050.0000p 8n)
+VAE1 sae1 0 pulse(0 {vdd} 1675.0000p 50p 50p 2200.0000p 8n)
+VAO1 sa1 sae1 pulse(0 {vdd} 5675.0000p 50p 50p 2200.0000p 8n)
+VBE1 sbe1 0 pulse(0 {vdd} 1675.0000p 50p 50p 2200.0000p 8n)
+VBO1 sb1 sbe1 pulse(0 {vdd} 5675.0000p 50p 50p 2200.0000p 8n)
 XTA1 sa1 a1 vdd 0 tap
 XTB1 sb1 b1 vdd 0 tap
 XA1 a1 b1 clks t1 vdda 0 arbiter
 Cw_t1 t1 0 3f ; estimated wire load
 * arbiter 2: |split| 0.2 ps
-VAE2 sae2 0 pulse(0 {vdd} 1674.9000p 50p 50p 2050.0000p 8n)
-VAO2 sa2 sae2 pulse(0 {vdd} 5675.1000p 50p 50p 2050.0000p 8n)
-VBE2 sbe2 0 pulse(0 {vdd} 1675.1000p 50p 50p 2050.0000p 8n)
-VBO2 sb2 sbe2 pulse(0 {vdd} 5674.9000p 50p 50p 2050.0000p 8n)
+VAE2 sae2 0 pulse(0 {vdd} 1674.9000p 50p 50p 2200.0000p 8n)
+VAO2 sa2 sae2 pulse(0 {vdd} 5675.1000p 50p 50p 2200.0000p 8n)
+VBE2 sbe2 0 pulse(0 {vdd} 1675.1000p 50p 50p 2200.0000p 8n)
+VBO2 sb2 sbe2 pulse(0 {vdd} 5674.9000p 50p 50p 2200.0000p 8n)
 XTA2 sa2 a2 vdd 0 tap
 XTB2 sb2 b2 vdd 0 tap
 XA2 a2 b2 clks t2 vdda 0 arbiter
 Cw_t2 t2 0 3f ; estimated wire load
 * arbiter 3: |split| 0.4 ps
-VAE3 sae3 0 pulse(0 {vdd} 1674.8000p 50p 50p 2050.0000p 8n)
-VAO3 sa3 sae3 pulse(0 {vdd} 5675.2000p 50p 50p 2050.0000p 8n)
-VBE3 sbe3 0 pulse(0 {vdd} 1675.2000p 50p 50p 2050.0000p 8n)
-VBO3 sb3 sbe3 pulse(0 {vdd} 5674.8000p 50p 50p 2050.0000p 8n)
+VAE3 sae3 0 pulse(0 {vdd} 1674.8000p 50p 50p 2200.0000p 8n)
+VAO3 sa3 sae3 pulse(0 {vdd} 5675.2000p 50p 50p 2200.0000p 8n)
+VBE3 sbe3 0 pulse(0 {vdd} 1675.2000p 50p 50p 2200.0000p 8n)
+VBO3 sb3 sbe3 pulse(0 {vdd} 5674.8000p 50p 50p 2200.0000p 8n)
 XTA3 sa3 a3 vdd 0 tap
 XTB3 sb3 b3 vdd 0 tap
 XA3 a3 b3 clks t3 vdda 0 arbiter
 Cw_t3 t3 0 3f ; estimated wire load
 * arbiter 4: |split| 0.6 ps
-VAE4 sae4 0 pulse(0 {vdd} 1674.7000p 50p 50p 2050.0000p 8n)
-VAO4 sa4 sae4 pulse(0 {vdd} 5675.3000p 50p 50p 2050.0000p 8n)
-VBE4 sbe4 0 pulse(0 {vdd} 1675.3000p 50p 50p 2050.0000p 8n)
-VBO4 sb4 sbe4 pulse(0 {vdd} 5674.7000p 50p 50p 2050.0000p 8n)
+VAE4 sae4 0 pulse(0 {vdd} 1674.7000p 50p 50p 2200.0000p 8n)
+VAO4 sa4 sae4 pulse(0 {vdd} 5675.3000p 50p 50p 2200.0000p 8n)
+VBE4 sbe4 0 pulse(0 {vdd} 1675.3000p 50p 50p 2200.0000p 8n)
+VBO4 sb4 sbe4 pulse(0 {vdd} 5674.7000p 50p 50p 2200.0000p 8n)
 XTA4 sa4 a4 vdd 0 tap
 XTB4 sb4 b4 vdd 0 tap
 XA4 a4 b4 clks t4 vdda 0 arbiter
 Cw_t4 t4 0 3f ; estimated wire load
 * arbiter 5: |split| 0.8 ps
-VAE5 sae5 0 pulse(0 {vdd} 1674.6000p 50p 50p 2050.0000p 8n)
-VAO5 sa5 sae5 pulse(0 {vdd} 5675.4000p 50p 50p 2050.0000p 8n)
-VBE5 sbe5 0 pulse(0 {vdd} 1675.4000p 50p 50p 2050.0000p 8n)
-VBO5 sb5 sbe5 pulse(0 {vdd} 5674.6000p 50p 50p 2050.0000p 8n)
+VAE5 sae5 0 pulse(0 {vdd} 1674.6000p 50p 50p 2200.0000p 8n)
+VAO5 sa5 sae5 pulse(0 {vdd} 5675.4000p 50p 50p 2200.0000p 8n)
+VBE5 sbe5 0 pulse(0 {vdd} 1675.4000p 50p 50p 2200.0000p 8n)
+VBO5 sb5 sbe5 pulse(0 {vdd} 5674.6000p 50p 50p 2200.0000p 8n)
 XTA5 sa5 a5 vdd 0 tap
 XTB5 sb5 b5 vdd 0 tap
 XA5 a5 b5 clks t5 vdda 0 arbiter
 Cw_t5 t5 0 3f ; estimated wire load
 * arbiter 6: |split| 1 ps
-VAE6 sae6 0 pulse(0 {vdd} 1674.5000p 50p 50p 2050.0000p 8n)
-VAO6 sa6 sae6 pulse(0 {vdd} 5675.5000p 50p 50p 2050.0000p 8n)
-VBE6 sbe6 0 pulse(0 {vdd} 1675.5000p 50p 50p 2050.0000p 8n)
-VBO6 sb6 sbe6 pulse(0 {vdd} 5674.5000p 50p 50p 2050.0000p 8n)
+VAE6 sae6 0 pulse(0 {vdd} 1674.5000p 50p 50p 2200.0000p 8n)
+VAO6 sa6 sae6 pulse(0 {vdd} 5675.5000p 50p 50p 2200.0000p 8n)
+VBE6 sbe6 0 pulse(0 {vdd} 1675.5000p 50p 50p 2200.0000p 8n)
+VBO6 sb6 sbe6 pulse(0 {vdd} 5674.5000p 50p 50p 2200.0000p 8n)
 XTA6 sa6 a6 vdd 0 tap
 XTB6 sb6 b6 vdd 0 tap
 XA6 a6 b6 clks t6 vdda 0 arbiter
 Cw_t6 t6 0 3f ; estimated wire load
 * arbiter 7: |split| 2 ps
-VAE7 sae7 0 pulse(0 {vdd} 1674.0000p 50p 50p 2050.0000p 8n)
-VAO7 sa7 sae7 pulse(0 {vdd} 5676.0000p 50p 50p 2050.0000p 8n)
-VBE7 sbe7 0 pulse(0 {vdd} 1676.0000p 50p 50p 2050.0000p 8n)
-VBO7 sb7 sbe7 pulse(0 {vdd} 5674.0000p 50p 50p 2050.0000p 8n)
+VAE7 sae7 0 pulse(0 {vdd} 1674.0000p 50p 50p 2200.0000p 8n)
+VAO7 sa7 sae7 pulse(0 {vdd} 5676.0000p 50p 50p 2200.0000p 8n)
+VBE7 sbe7 0 pulse(0 {vdd} 1676.0000p 50p 50p 2200.0000p 8n)
+VBO7 sb7 sbe7 pulse(0 {vdd} 5674.0000p 50p 50p 2200.0000p 8n)
 XTA7 sa7 a7 vdd 0 tap
 XTB7 sb7 b7 vdd 0 tap
 XA7 a7 b7 clks t7 vdda 0 arbiter
 Cw_t7 t7 0 3f ; estimated wire load
 * arbiter 8: |split| 5 ps
-VAE8 sae8 0 pulse(0 {vdd} 1672.5000p 50p 50p 2050.0000p 8n)
-VAO8 sa8 sae8 pulse(0 {vdd} 5677.5000p 50p 50p 2050.0000p 8n)
-VBE8 sbe8 0 pulse(0 {vdd} 1677.5000p 50p 50p 2050.0000p 8n)
-VBO8 sb8 sbe8 pulse(0 {vdd} 5672.5000p 50p 50p 2050.0000p 8n)
+VAE8 sae8 0 pulse(0 {vdd} 1672.5000p 50p 50p 2200.0000p 8n)
+VAO8 sa8 sae8 pulse(0 {vdd} 5677.5000p 50p 50p 2200.0000p 8n)
+VBE8 sbe8 0 pulse(0 {vdd} 1677.5000p 50p 50p 2200.0000p 8n)
+VBO8 sb8 sbe8 pulse(0 {vdd} 5672.5000p 50p 50p 2200.0000p 8n)
 XTA8 sa8 a8 vdd 0 tap
 XTB8 sb8 b8 vdd 0 tap
 XA8 a8 b8 clks t8 vdda 0 arbiter
@@ -210,10 +211,10 @@ save v(vdd) v(clk) v(clks) i(vdda) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t
 * control vectors are named m_* so that none hides a node voltage; meas prints go to /dev/null,
 * the figures are the echo lines
 let m_bad = 0
-stop when time = 8n
-stop when time = 12n
+stop when time = 8.3n
+stop when time = 12.3n
 tran 2p 19.8n
-* --- at 8 ns: CLKS rise and tap delays of cycle 1; hold and setup arbiters for cycle 2 (B leads)
+* --- at 8.3 ns: CLKS rise and tap delays of cycle 1; hold and setup arbiters for cycle 2 (B leads)
 meas tran m_vsup avg v(vdd) from=0.1n to=0.2n > /dev/null
 let m_vh = m_vsup/2
 let m_cs1 = -1
@@ -265,25 +266,34 @@ let m_x = m_cs - 100 - m_trs - 1
 alter vrb13 dc = $&m_x
 let m_x = m_cs - 100 - m_trs
 alter vra13 dc = $&m_x
-let m_x = m_cs + 500
+let m_x = m_cs + 300
+if m_x gt 3950
+  let m_x = 3950
+end
 alter vfb13 dc = $&m_x
 alter vfa13 dc = $&m_x
 let m_x = m_cs - 50 - m_trs - 1
 alter vrb14 dc = $&m_x
 let m_x = m_cs - 50 - m_trs
 alter vra14 dc = $&m_x
-let m_x = m_cs + 500
+let m_x = m_cs + 300
+if m_x gt 3950
+  let m_x = 3950
+end
 alter vfb14 dc = $&m_x
 alter vfa14 dc = $&m_x
 let m_x = m_cs - 25 - m_trs - 1
 alter vrb15 dc = $&m_x
 let m_x = m_cs - 25 - m_trs
 alter vra15 dc = $&m_x
-let m_x = m_cs + 500
+let m_x = m_cs + 300
+if m_x gt 3950
+  let m_x = 3950
+end
 alter vfb15 dc = $&m_x
 alter vfa15 dc = $&m_x
 resume
-* --- at 12 ns: the same arbiters for cycle 3 (A leads)
+* --- at 12.3 ns: the same arbiters for cycle 3 (A leads)
 let m_x = 1650
 alter vra9 dc = $&m_x
 let m_x = 1750
@@ -320,21 +330,30 @@ let m_x = m_cs - 100 - m_trs - 1
 alter vra13 dc = $&m_x
 let m_x = m_cs - 100 - m_trs
 alter vrb13 dc = $&m_x
-let m_x = m_cs + 500
+let m_x = m_cs + 300
+if m_x gt 3950
+  let m_x = 3950
+end
 alter vfa13 dc = $&m_x
 alter vfb13 dc = $&m_x
 let m_x = m_cs - 50 - m_trs - 1
 alter vra14 dc = $&m_x
 let m_x = m_cs - 50 - m_trs
 alter vrb14 dc = $&m_x
-let m_x = m_cs + 500
+let m_x = m_cs + 300
+if m_x gt 3950
+  let m_x = 3950
+end
 alter vfa14 dc = $&m_x
 alter vfb14 dc = $&m_x
 let m_x = m_cs - 25 - m_trs - 1
 alter vra15 dc = $&m_x
 let m_x = m_cs - 25 - m_trs
 alter vrb15 dc = $&m_x
-let m_x = m_cs + 500
+let m_x = m_cs + 300
+if m_x gt 3950
+  let m_x = 3950
+end
 alter vfa15 dc = $&m_x
 alter vfb15 dc = $&m_x
 resume
@@ -359,11 +378,14 @@ if m_cs4 lt 0
 end
 let clks_rise_after_clk_ns = m_cs1*1e9 - 4.5
 echo "clks_rise_after_clk_ns = $&clks_rise_after_clk_ns"
-let m_hold_errors = 0
+let m_t_errors = 0
+let m_settle = 0
 let m_split_errors = 0
 let m_lo = -100
 let m_hi = 100
-* T of arbiter k in its two read cycles (m_d1, m_d2), and whether it stays put until the next CLKS rise
+* T of arbiter k in its two read cycles (m_d1, m_d2); t_errors counts arbiters whose T is not at its value
+* from 0.1 ns before the register time (the next CLK rise) to the next CLKS rise; t_settle_max_ps is the
+* latest last crossing of T after a CLKS rise, over the arbiters whose T toggles every cycle
 let m_d1 = vector(15)
 let m_d2 = vector(15)
 let m_v1 = -1
@@ -372,8 +394,8 @@ let m_mn1 = -1
 let m_mx1 = -1
 let m_mn2 = -1
 let m_mx2 = -1
-let m_w1 = m_cs1 + 0.6n
-let m_w2 = m_cs2 + 0.6n
+let m_w1 = 8.4n
+let m_w2 = 12.4n
 meas tran m_v1 find v(t1) at=8.5n > /dev/null
 meas tran m_v2 find v(t1) at=12.5n > /dev/null
 meas tran m_mn1 min v(t1) from=$&m_w1 to=$&m_cs2 > /dev/null
@@ -386,7 +408,7 @@ end
 let m_d1[0] = m_v1 gt m_vh
 let m_d2[0] = m_v2 gt m_vh
 if (m_d1[0] and m_mn1 lt m_v90) or (not m_d1[0] and m_mx1 gt m_v10) or (m_d2[0] and m_mn2 lt m_v90) or (not m_d2[0] and m_mx2 gt m_v10)
-  let m_hold_errors = m_hold_errors + 1
+  let m_t_errors = m_t_errors + 1
 end
 let m_v1 = -1
 let m_v2 = -1
@@ -394,8 +416,8 @@ let m_mn1 = -1
 let m_mx1 = -1
 let m_mn2 = -1
 let m_mx2 = -1
-let m_w1 = m_cs1 + 0.6n
-let m_w2 = m_cs2 + 0.6n
+let m_w1 = 8.4n
+let m_w2 = 12.4n
 meas tran m_v1 find v(t2) at=8.5n > /dev/null
 meas tran m_v2 find v(t2) at=12.5n > /dev/null
 meas tran m_mn1 min v(t2) from=$&m_w1 to=$&m_cs2 > /dev/null
@@ -408,7 +430,7 @@ end
 let m_d1[1] = m_v1 gt m_vh
 let m_d2[1] = m_v2 gt m_vh
 if (m_d1[1] and m_mn1 lt m_v90) or (not m_d1[1] and m_mx1 gt m_v10) or (m_d2[1] and m_mn2 lt m_v90) or (not m_d2[1] and m_mx2 gt m_v10)
-  let m_hold_errors = m_hold_errors + 1
+  let m_t_errors = m_t_errors + 1
 end
 let m_v1 = -1
 let m_v2 = -1
@@ -416,8 +438,8 @@ let m_mn1 = -1
 let m_mx1 = -1
 let m_mn2 = -1
 let m_mx2 = -1
-let m_w1 = m_cs1 + 0.6n
-let m_w2 = m_cs2 + 0.6n
+let m_w1 = 8.4n
+let m_w2 = 12.4n
 meas tran m_v1 find v(t3) at=8.5n > /dev/null
 meas tran m_v2 find v(t3) at=12.5n > /dev/null
 meas tran m_mn1 min v(t3) from=$&m_w1 to=$&m_cs2 > /dev/null
@@ -430,7 +452,7 @@ end
 let m_d1[2] = m_v1 gt m_vh
 let m_d2[2] = m_v2 gt m_vh
 if (m_d1[2] and m_mn1 lt m_v90) or (not m_d1[2] and m_mx1 gt m_v10) or (m_d2[2] and m_mn2 lt m_v90) or (not m_d2[2] and m_mx2 gt m_v10)
-  let m_hold_errors = m_hold_errors + 1
+  let m_t_errors = m_t_errors + 1
 end
 let m_v1 = -1
 let m_v2 = -1
@@ -438,8 +460,8 @@ let m_mn1 = -1
 let m_mx1 = -1
 let m_mn2 = -1
 let m_mx2 = -1
-let m_w1 = m_cs1 + 0.6n
-let m_w2 = m_cs2 + 0.6n
+let m_w1 = 8.4n
+let m_w2 = 12.4n
 meas tran m_v1 find v(t4) at=8.5n > /dev/null
 meas tran m_v2 find v(t4) at=12.5n > /dev/null
 meas tran m_mn1 min v(t4) from=$&m_w1 to=$&m_cs2 > /dev/null
@@ -452,7 +474,7 @@ end
 let m_d1[3] = m_v1 gt m_vh
 let m_d2[3] = m_v2 gt m_vh
 if (m_d1[3] and m_mn1 lt m_v90) or (not m_d1[3] and m_mx1 gt m_v10) or (m_d2[3] and m_mn2 lt m_v90) or (not m_d2[3] and m_mx2 gt m_v10)
-  let m_hold_errors = m_hold_errors + 1
+  let m_t_errors = m_t_errors + 1
 end
 let m_v1 = -1
 let m_v2 = -1
@@ -460,8 +482,8 @@ let m_mn1 = -1
 let m_mx1 = -1
 let m_mn2 = -1
 let m_mx2 = -1
-let m_w1 = m_cs1 + 0.6n
-let m_w2 = m_cs2 + 0.6n
+let m_w1 = 8.4n
+let m_w2 = 12.4n
 meas tran m_v1 find v(t5) at=8.5n > /dev/null
 meas tran m_v2 find v(t5) at=12.5n > /dev/null
 meas tran m_mn1 min v(t5) from=$&m_w1 to=$&m_cs2 > /dev/null
@@ -474,7 +496,7 @@ end
 let m_d1[4] = m_v1 gt m_vh
 let m_d2[4] = m_v2 gt m_vh
 if (m_d1[4] and m_mn1 lt m_v90) or (not m_d1[4] and m_mx1 gt m_v10) or (m_d2[4] and m_mn2 lt m_v90) or (not m_d2[4] and m_mx2 gt m_v10)
-  let m_hold_errors = m_hold_errors + 1
+  let m_t_errors = m_t_errors + 1
 end
 let m_v1 = -1
 let m_v2 = -1
@@ -482,8 +504,18 @@ let m_mn1 = -1
 let m_mx1 = -1
 let m_mn2 = -1
 let m_mx2 = -1
-let m_w1 = m_cs1 + 0.6n
-let m_w2 = m_cs2 + 0.6n
+let m_w1 = 8.4n
+let m_w2 = 12.4n
+let m_ts = -1
+meas tran m_ts when v(t6)=m_vh cross=LAST from=$&m_cs1 to=$&m_cs2 > /dev/null
+if m_ts gt 0 and m_ts - m_cs1 gt m_settle
+  let m_settle = m_ts - m_cs1
+end
+let m_ts = -1
+meas tran m_ts when v(t6)=m_vh cross=LAST from=$&m_cs2 to=$&m_cs3 > /dev/null
+if m_ts gt 0 and m_ts - m_cs2 gt m_settle
+  let m_settle = m_ts - m_cs2
+end
 meas tran m_v1 find v(t6) at=8.5n > /dev/null
 meas tran m_v2 find v(t6) at=12.5n > /dev/null
 meas tran m_mn1 min v(t6) from=$&m_w1 to=$&m_cs2 > /dev/null
@@ -496,7 +528,7 @@ end
 let m_d1[5] = m_v1 gt m_vh
 let m_d2[5] = m_v2 gt m_vh
 if (m_d1[5] and m_mn1 lt m_v90) or (not m_d1[5] and m_mx1 gt m_v10) or (m_d2[5] and m_mn2 lt m_v90) or (not m_d2[5] and m_mx2 gt m_v10)
-  let m_hold_errors = m_hold_errors + 1
+  let m_t_errors = m_t_errors + 1
 end
 let m_v1 = -1
 let m_v2 = -1
@@ -504,8 +536,18 @@ let m_mn1 = -1
 let m_mx1 = -1
 let m_mn2 = -1
 let m_mx2 = -1
-let m_w1 = m_cs1 + 0.6n
-let m_w2 = m_cs2 + 0.6n
+let m_w1 = 8.4n
+let m_w2 = 12.4n
+let m_ts = -1
+meas tran m_ts when v(t7)=m_vh cross=LAST from=$&m_cs1 to=$&m_cs2 > /dev/null
+if m_ts gt 0 and m_ts - m_cs1 gt m_settle
+  let m_settle = m_ts - m_cs1
+end
+let m_ts = -1
+meas tran m_ts when v(t7)=m_vh cross=LAST from=$&m_cs2 to=$&m_cs3 > /dev/null
+if m_ts gt 0 and m_ts - m_cs2 gt m_settle
+  let m_settle = m_ts - m_cs2
+end
 meas tran m_v1 find v(t7) at=8.5n > /dev/null
 meas tran m_v2 find v(t7) at=12.5n > /dev/null
 meas tran m_mn1 min v(t7) from=$&m_w1 to=$&m_cs2 > /dev/null
@@ -518,7 +560,7 @@ end
 let m_d1[6] = m_v1 gt m_vh
 let m_d2[6] = m_v2 gt m_vh
 if (m_d1[6] and m_mn1 lt m_v90) or (not m_d1[6] and m_mx1 gt m_v10) or (m_d2[6] and m_mn2 lt m_v90) or (not m_d2[6] and m_mx2 gt m_v10)
-  let m_hold_errors = m_hold_errors + 1
+  let m_t_errors = m_t_errors + 1
 end
 let m_v1 = -1
 let m_v2 = -1
@@ -526,8 +568,18 @@ let m_mn1 = -1
 let m_mx1 = -1
 let m_mn2 = -1
 let m_mx2 = -1
-let m_w1 = m_cs1 + 0.6n
-let m_w2 = m_cs2 + 0.6n
+let m_w1 = 8.4n
+let m_w2 = 12.4n
+let m_ts = -1
+meas tran m_ts when v(t8)=m_vh cross=LAST from=$&m_cs1 to=$&m_cs2 > /dev/null
+if m_ts gt 0 and m_ts - m_cs1 gt m_settle
+  let m_settle = m_ts - m_cs1
+end
+let m_ts = -1
+meas tran m_ts when v(t8)=m_vh cross=LAST from=$&m_cs2 to=$&m_cs3 > /dev/null
+if m_ts gt 0 and m_ts - m_cs2 gt m_settle
+  let m_settle = m_ts - m_cs2
+end
 meas tran m_v1 find v(t8) at=8.5n > /dev/null
 meas tran m_v2 find v(t8) at=12.5n > /dev/null
 meas tran m_mn1 min v(t8) from=$&m_w1 to=$&m_cs2 > /dev/null
@@ -540,7 +592,7 @@ end
 let m_d1[7] = m_v1 gt m_vh
 let m_d2[7] = m_v2 gt m_vh
 if (m_d1[7] and m_mn1 lt m_v90) or (not m_d1[7] and m_mx1 gt m_v10) or (m_d2[7] and m_mn2 lt m_v90) or (not m_d2[7] and m_mx2 gt m_v10)
-  let m_hold_errors = m_hold_errors + 1
+  let m_t_errors = m_t_errors + 1
 end
 let m_v1 = -1
 let m_v2 = -1
@@ -548,8 +600,18 @@ let m_mn1 = -1
 let m_mx1 = -1
 let m_mn2 = -1
 let m_mx2 = -1
-let m_w1 = m_cs2 + 0.6n
-let m_w2 = m_cs3 + 0.6n
+let m_w1 = 12.4n
+let m_w2 = 16.4n
+let m_ts = -1
+meas tran m_ts when v(t9)=m_vh cross=LAST from=$&m_cs2 to=$&m_cs3 > /dev/null
+if m_ts gt 0 and m_ts - m_cs2 gt m_settle
+  let m_settle = m_ts - m_cs2
+end
+let m_ts = -1
+meas tran m_ts when v(t9)=m_vh cross=LAST from=$&m_cs3 to=$&m_cs4 > /dev/null
+if m_ts gt 0 and m_ts - m_cs3 gt m_settle
+  let m_settle = m_ts - m_cs3
+end
 meas tran m_v1 find v(t9) at=12.5n > /dev/null
 meas tran m_v2 find v(t9) at=16.5n > /dev/null
 meas tran m_mn1 min v(t9) from=$&m_w1 to=$&m_cs3 > /dev/null
@@ -562,7 +624,7 @@ end
 let m_d1[8] = m_v1 gt m_vh
 let m_d2[8] = m_v2 gt m_vh
 if (m_d1[8] and m_mn1 lt m_v90) or (not m_d1[8] and m_mx1 gt m_v10) or (m_d2[8] and m_mn2 lt m_v90) or (not m_d2[8] and m_mx2 gt m_v10)
-  let m_hold_errors = m_hold_errors + 1
+  let m_t_errors = m_t_errors + 1
 end
 let m_v1 = -1
 let m_v2 = -1
@@ -570,8 +632,18 @@ let m_mn1 = -1
 let m_mx1 = -1
 let m_mn2 = -1
 let m_mx2 = -1
-let m_w1 = m_cs2 + 0.6n
-let m_w2 = m_cs3 + 0.6n
+let m_w1 = 12.4n
+let m_w2 = 16.4n
+let m_ts = -1
+meas tran m_ts when v(t10)=m_vh cross=LAST from=$&m_cs2 to=$&m_cs3 > /dev/null
+if m_ts gt 0 and m_ts - m_cs2 gt m_settle
+  let m_settle = m_ts - m_cs2
+end
+let m_ts = -1
+meas tran m_ts when v(t10)=m_vh cross=LAST from=$&m_cs3 to=$&m_cs4 > /dev/null
+if m_ts gt 0 and m_ts - m_cs3 gt m_settle
+  let m_settle = m_ts - m_cs3
+end
 meas tran m_v1 find v(t10) at=12.5n > /dev/null
 meas tran m_v2 find v(t10) at=16.5n > /dev/null
 meas tran m_mn1 min v(t10) from=$&m_w1 to=$&m_cs3 > /dev/null
@@ -584,7 +656,7 @@ end
 let m_d1[9] = m_v1 gt m_vh
 let m_d2[9] = m_v2 gt m_vh
 if (m_d1[9] and m_mn1 lt m_v90) or (not m_d1[9] and m_mx1 gt m_v10) or (m_d2[9] and m_mn2 lt m_v90) or (not m_d2[9] and m_mx2 gt m_v10)
-  let m_hold_errors = m_hold_errors + 1
+  let m_t_errors = m_t_errors + 1
 end
 let m_v1 = -1
 let m_v2 = -1
@@ -592,8 +664,18 @@ let m_mn1 = -1
 let m_mx1 = -1
 let m_mn2 = -1
 let m_mx2 = -1
-let m_w1 = m_cs2 + 0.6n
-let m_w2 = m_cs3 + 0.6n
+let m_w1 = 12.4n
+let m_w2 = 16.4n
+let m_ts = -1
+meas tran m_ts when v(t11)=m_vh cross=LAST from=$&m_cs2 to=$&m_cs3 > /dev/null
+if m_ts gt 0 and m_ts - m_cs2 gt m_settle
+  let m_settle = m_ts - m_cs2
+end
+let m_ts = -1
+meas tran m_ts when v(t11)=m_vh cross=LAST from=$&m_cs3 to=$&m_cs4 > /dev/null
+if m_ts gt 0 and m_ts - m_cs3 gt m_settle
+  let m_settle = m_ts - m_cs3
+end
 meas tran m_v1 find v(t11) at=12.5n > /dev/null
 meas tran m_v2 find v(t11) at=16.5n > /dev/null
 meas tran m_mn1 min v(t11) from=$&m_w1 to=$&m_cs3 > /dev/null
@@ -606,7 +688,7 @@ end
 let m_d1[10] = m_v1 gt m_vh
 let m_d2[10] = m_v2 gt m_vh
 if (m_d1[10] and m_mn1 lt m_v90) or (not m_d1[10] and m_mx1 gt m_v10) or (m_d2[10] and m_mn2 lt m_v90) or (not m_d2[10] and m_mx2 gt m_v10)
-  let m_hold_errors = m_hold_errors + 1
+  let m_t_errors = m_t_errors + 1
 end
 let m_v1 = -1
 let m_v2 = -1
@@ -614,8 +696,18 @@ let m_mn1 = -1
 let m_mx1 = -1
 let m_mn2 = -1
 let m_mx2 = -1
-let m_w1 = m_cs2 + 0.6n
-let m_w2 = m_cs3 + 0.6n
+let m_w1 = 12.4n
+let m_w2 = 16.4n
+let m_ts = -1
+meas tran m_ts when v(t12)=m_vh cross=LAST from=$&m_cs2 to=$&m_cs3 > /dev/null
+if m_ts gt 0 and m_ts - m_cs2 gt m_settle
+  let m_settle = m_ts - m_cs2
+end
+let m_ts = -1
+meas tran m_ts when v(t12)=m_vh cross=LAST from=$&m_cs3 to=$&m_cs4 > /dev/null
+if m_ts gt 0 and m_ts - m_cs3 gt m_settle
+  let m_settle = m_ts - m_cs3
+end
 meas tran m_v1 find v(t12) at=12.5n > /dev/null
 meas tran m_v2 find v(t12) at=16.5n > /dev/null
 meas tran m_mn1 min v(t12) from=$&m_w1 to=$&m_cs3 > /dev/null
@@ -628,7 +720,7 @@ end
 let m_d1[11] = m_v1 gt m_vh
 let m_d2[11] = m_v2 gt m_vh
 if (m_d1[11] and m_mn1 lt m_v90) or (not m_d1[11] and m_mx1 gt m_v10) or (m_d2[11] and m_mn2 lt m_v90) or (not m_d2[11] and m_mx2 gt m_v10)
-  let m_hold_errors = m_hold_errors + 1
+  let m_t_errors = m_t_errors + 1
 end
 let m_v1 = -1
 let m_v2 = -1
@@ -636,8 +728,18 @@ let m_mn1 = -1
 let m_mx1 = -1
 let m_mn2 = -1
 let m_mx2 = -1
-let m_w1 = m_cs2 + 0.6n
-let m_w2 = m_cs3 + 0.6n
+let m_w1 = 12.4n
+let m_w2 = 16.4n
+let m_ts = -1
+meas tran m_ts when v(t13)=m_vh cross=LAST from=$&m_cs2 to=$&m_cs3 > /dev/null
+if m_ts gt 0 and m_ts - m_cs2 gt m_settle
+  let m_settle = m_ts - m_cs2
+end
+let m_ts = -1
+meas tran m_ts when v(t13)=m_vh cross=LAST from=$&m_cs3 to=$&m_cs4 > /dev/null
+if m_ts gt 0 and m_ts - m_cs3 gt m_settle
+  let m_settle = m_ts - m_cs3
+end
 meas tran m_v1 find v(t13) at=12.5n > /dev/null
 meas tran m_v2 find v(t13) at=16.5n > /dev/null
 meas tran m_mn1 min v(t13) from=$&m_w1 to=$&m_cs3 > /dev/null
@@ -650,7 +752,7 @@ end
 let m_d1[12] = m_v1 gt m_vh
 let m_d2[12] = m_v2 gt m_vh
 if (m_d1[12] and m_mn1 lt m_v90) or (not m_d1[12] and m_mx1 gt m_v10) or (m_d2[12] and m_mn2 lt m_v90) or (not m_d2[12] and m_mx2 gt m_v10)
-  let m_hold_errors = m_hold_errors + 1
+  let m_t_errors = m_t_errors + 1
 end
 let m_v1 = -1
 let m_v2 = -1
@@ -658,8 +760,18 @@ let m_mn1 = -1
 let m_mx1 = -1
 let m_mn2 = -1
 let m_mx2 = -1
-let m_w1 = m_cs2 + 0.6n
-let m_w2 = m_cs3 + 0.6n
+let m_w1 = 12.4n
+let m_w2 = 16.4n
+let m_ts = -1
+meas tran m_ts when v(t14)=m_vh cross=LAST from=$&m_cs2 to=$&m_cs3 > /dev/null
+if m_ts gt 0 and m_ts - m_cs2 gt m_settle
+  let m_settle = m_ts - m_cs2
+end
+let m_ts = -1
+meas tran m_ts when v(t14)=m_vh cross=LAST from=$&m_cs3 to=$&m_cs4 > /dev/null
+if m_ts gt 0 and m_ts - m_cs3 gt m_settle
+  let m_settle = m_ts - m_cs3
+end
 meas tran m_v1 find v(t14) at=12.5n > /dev/null
 meas tran m_v2 find v(t14) at=16.5n > /dev/null
 meas tran m_mn1 min v(t14) from=$&m_w1 to=$&m_cs3 > /dev/null
@@ -672,7 +784,7 @@ end
 let m_d1[13] = m_v1 gt m_vh
 let m_d2[13] = m_v2 gt m_vh
 if (m_d1[13] and m_mn1 lt m_v90) or (not m_d1[13] and m_mx1 gt m_v10) or (m_d2[13] and m_mn2 lt m_v90) or (not m_d2[13] and m_mx2 gt m_v10)
-  let m_hold_errors = m_hold_errors + 1
+  let m_t_errors = m_t_errors + 1
 end
 let m_v1 = -1
 let m_v2 = -1
@@ -680,8 +792,18 @@ let m_mn1 = -1
 let m_mx1 = -1
 let m_mn2 = -1
 let m_mx2 = -1
-let m_w1 = m_cs2 + 0.6n
-let m_w2 = m_cs3 + 0.6n
+let m_w1 = 12.4n
+let m_w2 = 16.4n
+let m_ts = -1
+meas tran m_ts when v(t15)=m_vh cross=LAST from=$&m_cs2 to=$&m_cs3 > /dev/null
+if m_ts gt 0 and m_ts - m_cs2 gt m_settle
+  let m_settle = m_ts - m_cs2
+end
+let m_ts = -1
+meas tran m_ts when v(t15)=m_vh cross=LAST from=$&m_cs3 to=$&m_cs4 > /dev/null
+if m_ts gt 0 and m_ts - m_cs3 gt m_settle
+  let m_settle = m_ts - m_cs3
+end
 meas tran m_v1 find v(t15) at=12.5n > /dev/null
 meas tran m_v2 find v(t15) at=16.5n > /dev/null
 meas tran m_mn1 min v(t15) from=$&m_w1 to=$&m_cs3 > /dev/null
@@ -694,7 +816,7 @@ end
 let m_d1[14] = m_v1 gt m_vh
 let m_d2[14] = m_v2 gt m_vh
 if (m_d1[14] and m_mn1 lt m_v90) or (not m_d1[14] and m_mx1 gt m_v10) or (m_d2[14] and m_mn2 lt m_v90) or (not m_d2[14] and m_mx2 gt m_v10)
-  let m_hold_errors = m_hold_errors + 1
+  let m_t_errors = m_t_errors + 1
 end
 * splits: T per split, and the offset bracket (largest split reading 1, smallest reading 0)
 let m_tt = m_d1[0] and m_d2[0]
@@ -830,7 +952,9 @@ echo "offset_hi_ps = $&m_hi"
 let offset_bracket_errors = m_lo ge m_hi
 echo "offset_bracket_errors = $&offset_bracket_errors"
 echo "split_errors = $&m_split_errors"
-echo "hold_errors = $&m_hold_errors"
+echo "t_errors = $&m_t_errors"
+let t_settle_max_ps = m_settle*1e12
+echo "t_settle_max_ps = $&t_settle_max_ps"
 * hold: right T in cycles 2 (0) and 3 (1), and the leading tap's fall after CLKS (cycle 3)
 let m_tt = not m_d1[8] and m_d2[8]
 echo "hold_m50ps_right = $&m_tt"
@@ -940,7 +1064,7 @@ let m_x = (m_th - m_te)*1e12
 echo "latch_resolve_tie_half_ps = $&m_x"
 let m_x = (m_t8 - m_te)*1e12
 echo "latch_resolve_tie_ps = $&m_x"
-* tap edge (10-90 %) at arbiter 6, cycle 1, and the source-to-tap delays measured at 8 ns
+* tap edge (10-90 %) at arbiter 6, cycle 1, and the source-to-tap delays measured at 8.3 ns
 let m_r = -1
 meas tran m_r trig v(a6) val=m_v10 rise=2 targ v(a6) val=m_v90 rise=2 > /dev/null
 if m_r lt 0

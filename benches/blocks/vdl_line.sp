@@ -9,7 +9,8 @@ vdl_line: the whole Vernier delay line at dt = 0 in both windows: tap difference
 * Figures per window W: W_dtK = t(N_K) - t(P_K) (should be (8-K)*tau), W_offset = W_dt1,
 * W_tau = (W_dt1 - W_dt15)/14, W_step_err = largest |W_dtK - W_dt(K+1) - W_tau|, W_zero = W_dt8,
 * W_latency_p/n = t(P15/N15) - t(OUTP/OUTN) on the rising edge, W_reset_p/n the same on the
-* falling edge, W_low_p/n = width of the low phase at P15/N15 (input low for 1.5 ns).
+* falling edge, W_low_p/n = width of the low phase at P15/N15 (input low for 1.5 ns), W_power =
+* supply power of the vdl (its own source) over the second cycle, 4 ns period (250 MS/s).
 .include ../../cells/vdl.sp
 .include ../../cells/arbiter.sp
 
@@ -41,7 +42,8 @@ XDPw ck wop vdd 0 vdl_line_drv
 XDNw ck won vdd 0 vdl_line_drv
 Cw_wop wop 0 1f   ; estimated wire load
 Cw_won won 0 1f   ; estimated wire load
-XLw wop won 0 vdbw wp1 wp2 wp3 wp4 wp5 wp6 wp7 wp8 wp9 wp10 wp11 wp12 wp13 wp14 wp15 wn1 wn2 wn3 wn4 wn5 wn6 wn7 wn8 wn9 wn10 wn11 wn12 wn13 wn14 wn15 vdd 0 vdl
+VLw vddlw 0 {vdd}
+XLw wop won 0 vdbw wp1 wp2 wp3 wp4 wp5 wp6 wp7 wp8 wp9 wp10 wp11 wp12 wp13 wp14 wp15 wn1 wn2 wn3 wn4 wn5 wn6 wn7 wn8 wn9 wn10 wn11 wn12 wn13 wn14 wn15 vddlw 0 vdl
 XAw1 wp1 wn1 0 wt1 vdd 0 arbiter
 XAw2 wp2 wn2 0 wt2 vdd 0 arbiter
 XAw3 wp3 wn3 0 wt3 vdd 0 arbiter
@@ -63,7 +65,8 @@ XDPn ck nop vdd 0 vdl_line_drv
 XDNn ck non vdd 0 vdl_line_drv
 Cw_nop nop 0 1f   ; estimated wire load
 Cw_non non 0 1f   ; estimated wire load
-XLn nop non vdd vdbn np1 np2 np3 np4 np5 np6 np7 np8 np9 np10 np11 np12 np13 np14 np15 nn1 nn2 nn3 nn4 nn5 nn6 nn7 nn8 nn9 nn10 nn11 nn12 nn13 nn14 nn15 vdd 0 vdl
+VLn vddln 0 {vdd}
+XLn nop non vdd vdbn np1 np2 np3 np4 np5 np6 np7 np8 np9 np10 np11 np12 np13 np14 np15 nn1 nn2 nn3 nn4 nn5 nn6 nn7 nn8 nn9 nn10 nn11 nn12 nn13 nn14 nn15 vddln 0 vdl
 XAn1 np1 nn1 0 nt1 vdd 0 arbiter
 XAn2 np2 nn2 0 nt2 vdd 0 arbiter
 XAn3 np3 nn3 0 nt3 vdd 0 arbiter
@@ -82,7 +85,7 @@ XAn15 np15 nn15 0 nt15 vdd 0 arbiter
 
 .control
 set num_threads=1
-save v(vdd) v(wop) v(won) v(wp1) v(wn1) v(wp2) v(wn2) v(wp3) v(wn3) v(wp4) v(wn4) v(wp5) v(wn5) v(wp6) v(wn6) v(wp7) v(wn7) v(wp8) v(wn8) v(wp9) v(wn9) v(wp10) v(wn10) v(wp11) v(wn11) v(wp12) v(wn12) v(wp13) v(wn13) v(wp14) v(wn14) v(wp15) v(wn15) v(nop) v(non) v(np1) v(nn1) v(np2) v(nn2) v(np3) v(nn3) v(np4) v(nn4) v(np5) v(nn5) v(np6) v(nn6) v(np7) v(nn7) v(np8) v(nn8) v(np9) v(nn9) v(np10) v(nn10) v(np11) v(nn11) v(np12) v(nn12) v(np13) v(nn13) v(np14) v(nn14) v(np15) v(nn15)
+save i(VLw) i(VLn) v(vdd) v(wop) v(won) v(wp1) v(wn1) v(wp2) v(wn2) v(wp3) v(wn3) v(wp4) v(wn4) v(wp5) v(wn5) v(wp6) v(wn6) v(wp7) v(wn7) v(wp8) v(wn8) v(wp9) v(wn9) v(wp10) v(wn10) v(wp11) v(wn11) v(wp12) v(wn12) v(wp13) v(wn13) v(wp14) v(wn14) v(wp15) v(wn15) v(nop) v(non) v(np1) v(nn1) v(np2) v(nn2) v(np3) v(nn3) v(np4) v(nn4) v(np5) v(nn5) v(np6) v(nn6) v(np7) v(nn7) v(np8) v(nn8) v(np9) v(nn9) v(np10) v(nn10) v(np11) v(nn11) v(np12) v(nn12) v(np13) v(nn13) v(np14) v(nn14) v(np15) v(nn15)
 tran 2p 11.2n
 let hv = v(vdd)[0]/2
 meas tran wide_dt1 trig v(wp1) val=$&hv rise=3 targ v(wn1) val=$&hv rise=3
@@ -106,6 +109,8 @@ meas tran wide_reset_p trig v(wop) val=$&hv fall=2 targ v(wp15) val=$&hv fall=2
 meas tran wide_reset_n trig v(won) val=$&hv fall=2 targ v(wn15) val=$&hv fall=2
 meas tran wide_low_p trig v(wp15) val=$&hv fall=2 targ v(wp15) val=$&hv rise=3
 meas tran wide_low_n trig v(wn15) val=$&hv fall=2 targ v(wn15) val=$&hv rise=3
+meas tran wide_iavg avg i(VLw) from=4.3n to=8.3n
+let wide_power = -wide_iavg * v(vdd)[0]
 let wide_offset = wide_dt1
 let wide_zero = wide_dt8
 let wide_tau = (wide_dt1 - wide_dt15)/14
@@ -154,6 +159,7 @@ echo "wide_reset_p = $&wide_reset_p"
 echo "wide_reset_n = $&wide_reset_n"
 echo "wide_low_p = $&wide_low_p"
 echo "wide_low_n = $&wide_low_n"
+echo "wide_power = $&wide_power"
 meas tran narrow_dt1 trig v(np1) val=$&hv rise=3 targ v(nn1) val=$&hv rise=3
 meas tran narrow_dt2 trig v(np2) val=$&hv rise=3 targ v(nn2) val=$&hv rise=3
 meas tran narrow_dt3 trig v(np3) val=$&hv rise=3 targ v(nn3) val=$&hv rise=3
@@ -175,6 +181,8 @@ meas tran narrow_reset_p trig v(nop) val=$&hv fall=2 targ v(np15) val=$&hv fall=
 meas tran narrow_reset_n trig v(non) val=$&hv fall=2 targ v(nn15) val=$&hv fall=2
 meas tran narrow_low_p trig v(np15) val=$&hv fall=2 targ v(np15) val=$&hv rise=3
 meas tran narrow_low_n trig v(nn15) val=$&hv fall=2 targ v(nn15) val=$&hv rise=3
+meas tran narrow_iavg avg i(VLn) from=4.3n to=8.3n
+let narrow_power = -narrow_iavg * v(vdd)[0]
 let narrow_offset = narrow_dt1
 let narrow_zero = narrow_dt8
 let narrow_tau = (narrow_dt1 - narrow_dt15)/14
@@ -223,6 +231,7 @@ echo "narrow_reset_p = $&narrow_reset_p"
 echo "narrow_reset_n = $&narrow_reset_n"
 echo "narrow_low_p = $&narrow_low_p"
 echo "narrow_low_n = $&narrow_low_n"
+echo "narrow_power = $&narrow_power"
 let tau_ratio = wide_tau / narrow_tau
 echo "tau_ratio = $&tau_ratio"
 .endc

@@ -1,15 +1,16 @@
 vdl_tau: one vdl_cell in its three states (0, 1, 2 load units on): delays, tau_wide, tau_narrow
 *
 * Three identical chains from one clock: inverter driver -> two cells (previous stages) -> cell
-* under test -> cell (next stage) -> cell. Every tap carries an arbiter input (A; B and CLKS held low)
-* and 1 fF of estimated wire load, as in cells/vdl.sp. The cells of a chain have EN1/EN2 =
-* VSS/VSS (fast), VDD/VSS (one unit) or VDD/VDD (two units): the previous and next stages are in
-* the same state as the cell under test, as in the line, so each delay is the per-stage delay of
-* a chain of such cells (a slow cell's slower output edge also slows the next slow cell). VDB is the bench VDB of the
-* convention (10 uA into the diode w=1u l=0.3u, 10 Meg in parallel), with the output network
+* under test -> cell (next stage) -> cell. As in cells/vdl.sp, every line node carries 0.5 fF of
+* estimated wire load and a tap buffer (vdl_tap) that drives an arbiter input (A; B and CLKS held
+* low) and 1 fF of estimated wire load. The cells of a chain have EN1/EN2 = VSS/VSS (fast),
+* VDD/VSS (one unit) or VDD/VDD (two units): the previous and next stages are in the same state
+* as the cell under test, as in the line, so each delay is the per-stage delay of a chain of such
+* cells (a slow cell's slower output edge also slows the next slow cell). VDB is the bench VDB of
+* the convention (10 uA into the diode w=1u l=0.3u, 10 Meg in parallel), with the output network
 * of the VTC's VDB (rppd and MOS capacitor). Delays are taken at VDD/2 on the third cycle.
-* Each cell under test has its own supply source, for its energy per cycle.
-.include ../../cells/vdl_cell.sp
+* Each cell under test has its own supply source, for its energy per cycle (cell only).
+.include ../../cells/vdl.sp
 .include ../../cells/arbiter.sp
 
 VDD vdd 0 {vdd}
@@ -37,17 +38,25 @@ XI3N c   b  VSS VSS sg13_lv_nmos w=0.75u l=0.13u
 XI4P in  c  VDD VDD sg13_lv_pmos w=4u l=0.13u
 XI4N in  c  VSS VSS sg13_lv_nmos w=2u l=0.13u
 XPR2 in  tm  EN1 EN2 VDB VDD VSS vdl_cell
-XAM  tm  VSS VSS aqm VDD VSS arbiter
-Cw_tm tm VSS 1f   ; estimated wire load
+XBM  tm  bm VDD VSS vdl_tap
+XAM  bm  VSS VSS aqm VDD VSS arbiter
+Cw_tm tm VSS 0.5f ; estimated wire load
+Cw_bm bm VSS 1f   ; estimated wire load
 XPRE tm  t0  EN1 EN2 VDB VDD VSS vdl_cell
-XA0  t0  VSS VSS aq0 VDD VSS arbiter
-Cw_t0 t0 VSS 1f   ; estimated wire load
+XB0  t0  b0 VDD VSS vdl_tap
+XA0  b0  VSS VSS aq0 VDD VSS arbiter
+Cw_t0 t0 VSS 0.5f ; estimated wire load
+Cw_b0 b0 VSS 1f   ; estimated wire load
 XDUT t0  TAP EN1 EN2 VDB VDDD VSS vdl_cell
-XA1  TAP VSS VSS aq1 VDD VSS arbiter
-Cw_t1 TAP VSS 1f  ; estimated wire load
+XB1  TAP b1 VDD VSS vdl_tap
+XA1  b1  VSS VSS aq1 VDD VSS arbiter
+Cw_t1 TAP VSS 0.5f ; estimated wire load
+Cw_b1 b1 VSS 1f   ; estimated wire load
 XNXT TAP t2  EN1 EN2 VDB VDD VSS vdl_cell
-XA2  t2  VSS VSS aq2 VDD VSS arbiter
-Cw_t2 t2 VSS 1f   ; estimated wire load
+XB2  t2  b2 VDD VSS vdl_tap
+XA2  b2  VSS VSS aq2 VDD VSS arbiter
+Cw_t2 t2 VSS 0.5f ; estimated wire load
+Cw_b2 b2 VSS 1f   ; estimated wire load
 XNN  t2  t3  EN1 EN2 VDB VDD VSS vdl_cell
 .ends vdl_tau_chain
 

@@ -1,0 +1,75 @@
+# walnut-window
+
+walnut-window is the windowed error ADC of a digitally controlled buck converter: a 4-bit time-based
+converter in IHP SG13G2 at 1.2 V and 250 MS/s. It converts the difference between the two inputs
+VINP and VINN, around a 0.7 V reference, in a window of ±80 mV (LSB 10 mV) or, with the NARROW pin
+high, ±40 mV (LSB 5 mV). A bench current IBIAS biases a Vconst replica; a pseudo-differential
+current-starved voltage-to-time converter (VTC) turns the input into the time between two rising
+edges; a 15-stage Vernier delay line and 15 arbiters (NAND SR latch and StrongARM sense-amplifier
+flip-flop) turn that time into a thermometer code; a SystemVerilog encoder corrects bubbles and
+counts it into the 4-bit output. The narrow window halves the Vernier step by switching matched
+load units on the slow chain, since the VTC gain is fixed. The defining technique is the bias point of
+the VTC's starving pair, chosen from the Level-1 delay equation at the kit's five corners and
+confirmed on the kit's PSP models.
+
+```
+ CLK ──► clkgen ──CLKV (falling edge delayed D_h)──────────────────────────┐
+           └──────CLKS (rises D_s after CLK falls) ──► 15 sense amplifiers  │
+ IBIAS ──► vtc: Vconst replica ─VCONST─┐   stack replica (gate 0.6 V) ─► VDB (delay stages, clkgen)
+ VREF ───► vtc (replica divider only)  │
+ VINP ───► vtc half P ─OUTP─► vdl: offset cell (P, units off) ─► 14 slow cells ─ taps P1..P15
+ VINN ───► vtc half N ─OUTN─► vdl: offset cell (N, +7 tau)    ─► 14 fast cells ─ taps N1..N15
+ NARROW ─► vdl (one of two load units per slow cell, 7 of 14 in the offset cell)
+ taps ──► arbiter x15 (NAND SR latch + StrongARM on CLKS) ─T15..T1─► rtl/encoder.sv ─► D[3:0]
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+Set up and run the main job, one conversion run of the whole converter at typical (it builds the
+encoder's co-simulation library first):
+
+    make convert
+
+Pass the tests (what CI runs after installing the packages in requirements.txt): the encoder's
+library, the short tests of the measurement scripts and the model, then the whole sign-off on every
+configuration in signoff/:
+
+    make check
+
+The project needs `signoff`, the sign-off command of this machine kind, besides ngspice (with the
+kit's OSDI models), Verilator and the IHP SG13G2 kit in `$PDK_ROOT`. `signoff run`'s last line is
+its verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands
+in `signoff/pending`, the list of rows, parts and faults not met or not built yet, which CI prints.
+
+CPU_SECTION
+
+## Layout of the project
+
+- `cells/`: one block a file, hand-written SPICE on sg13_lv devices and the kit's rppd resistors
+  and MOS capacitors: `vtc.sp`, `vdl_cell.sp`, `vdl.sp` (level), `arbiter.sp`, `clkgen.sp`,
+  `tadc.sp` (top).
+- `rtl/encoder.sv`: the encoder; `rtl/encoder_cosim.sv` wraps it in one input and one output vector
+  for ngspice's d_cosim.
+- `benches/`: the converter's benches (plain ngspice decks with the bench environment in
+  `benches/tb/tadc_env.inc`) and block characterisation decks in `benches/blocks/`
+  (`tools/blocksim.py CORNER DECK` runs one at a corner).
+- `tools/`: measurement scripts with their tests in `tools/tests/`.
+- `model/`: Level-1 model of the starving pair (`level1.py`), the kit's VT and KP by the two-current
+  method (`extract.py`, which generates `kit_vtkp.json`), the five-corner bias scan (`scan.py`), and
+  their tests.
+- `signoff/`: `tadc.toml` (kind models, including its copy of the locked limits) and `pending`.
+- `doc/`: `bias_point.md` (the choice of the bias point), `design_review.rst` (review findings and
+  the fixes as built), `failures.md` (design failures met and their fixes), plots.
+- `tests/faults/`: planted faults (each a patch that says it is a deliberate test bug).
+
+## References
+
+- A. R. Macpherson, "A Time-Based 5GS/s CMOS Analog-to-Digital Converter", PhD thesis, University of
+  Calgary, 2013: ch. 3 (VTC delay equation, Level-1 parameter extraction sec. 3.1.3, differential
+  optimisation sec. 3.3), ch. 5.1 (VTC half-cell), ch. 6 (Vernier delay line).
+- A. S. Hussein et al., "A 4-Bit 6GS/s Time-Based Analog-To-Digital Converter", sec. III (Vernier line
+  with an offset stage, arbiter tie case, re-clocking).
