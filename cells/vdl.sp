@@ -14,21 +14,23 @@
 * Tap buffers: each line node drives the next cell and a buffer of two inverters (vdl_tap), and
 * the buffer drives the tap port and its arbiter input. A NAND-latch arbiter loads its trailing
 * input less than its leading one (the trailing input's source node floats once the other side
-* has won); on bare line nodes that made every step 1.5 to 3.6 ps longer where P leads than where
-* N leads (t(N8) - t(P8) = -22 ps at dt = 0, wide, with cells/arbiter.sp). Behind the buffers the
-* line sees the same load whatever the arbiters do; at its own tie an arbiter sees equal edges.
+* has won); on bare line nodes that made the steps about 7 ps longer where P leads than where N
+* leads (t(N8) - t(P8) = -22 ps at dt = 0, wide, with cells/arbiter.sp of 2u input devices).
+* Behind the buffers the line sees nearly the same load whatever the arbiters do (steps within
+* +-0.8 ps); at its own tie an arbiter sees equal edges.
 * The last line nodes drive a dummy cell each, so every line node sees one cell input and one
 * buffer input.
 * Wire loads are estimates and stand until extraction: 0.5 fF on each line node (cell to next
 * cell and its buffer, abutted), 1 fF on each tap (buffer to arbiter input, about 5 um of Metal2
 * at 0.2 fF/um).
 *
-* Offset unit lengths: a unit of the offset cell adds a little less delay than a step-cell unit
-* (X of the N-side offset cell is slow, so its second inverter switches near its static trip,
-* while in a step cell X overshoots it). The 7 units on in both windows are 0.8 % longer and the
-* 7 wide-only units 3.8 % longer than the step-cell units (0.655u, 0.675u against 0.65u). With
-* them t(N8) - t(P8) at dt = 0 is -0.4 ps in both windows at typical (benches/blocks/vdl_line.sp);
-* offset / tau still moves with the corner (more than 7 tau at the fast corners).
+* Offset unit lengths: a unit of the offset cell adds less delay than a step-cell unit. In a
+* step cell a unit also slows the cell's output edge, which slows the next slow cell; the offset
+* cell's buffer stops that, and its slow X lets the second inverter switch near its static trip.
+* The 7 units on in both windows are 3.7 % longer and the 7 wide-only units 6.1 % longer than the
+* step-cell units (0.85u, 0.87u against 0.82u). With them t(N8) - t(P8) at dt = 0 is -0.5 ps
+* (wide) and -0.3 ps (narrow) at typical (benches/blocks/vdl_line.sp); offset / tau still moves
+* with the corner.
 *
 * The offset cell is the vdl_cell circuit with 14 load units on X in place of 2, followed by two
 * inverters. X of the N-side offset cell falls 5 to 8 times slower than that of the P side, and
@@ -41,40 +43,40 @@
 .subckt vdl_ofs IN OUT ENA ENW VDB VDD VSS
 XP1 X   IN  VDD VDD sg13_lv_pmos w=1.8u l=0.13u        ; as vdl_cell: the VTC output sees one vdl_cell input
 XN1 X   IN  M   VSS sg13_lv_nmos w=1.5u l=0.13u        ; as vdl_cell
-XS  M   VDB VSS VSS sg13_lv_nmos w=30u l=0.3u ng=30    ; as vdl_cell: same current, so 14 unit steps = 7 tau wide
+XS  M   VDB VSS VSS sg13_lv_nmos w=45u l=0.3u ng=45    ; as vdl_cell: same current, so 14 unit steps = 7 tau wide
 XP2 O1  X   VDD VDD sg13_lv_pmos w=3u l=0.13u          ; as vdl_cell
 XN2 O1  X   VSS VSS sg13_lv_nmos w=1.2u l=0.13u        ; as vdl_cell
 XB1P O2 O1  VDD VDD sg13_lv_pmos w=2u l=0.13u          ; buffer: restores the edge of O1 whatever the slope of X
 XB1N O2 O1  VSS VSS sg13_lv_nmos w=1u l=0.13u
 XB2P OUT O2 VDD VDD sg13_lv_pmos w=3u l=0.13u          ; drives tap 1 (arbiter, first step cell, wire) as a vdl_cell output does
 XB2N OUT O2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-XC1  U1  X   U1  VSS sg13_lv_nmos w=0.6u l=0.655u ng=2  ; load unit 1 (on in both windows)
+XC1  U1  X   U1  VSS sg13_lv_nmos w=0.6u l=0.85u ng=2  ; load unit 1 (on in both windows)
 XW1  U1  ENA VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2   ; its switch: on in both windows (N side), off (P side)
-XC2  U2  X   U2  VSS sg13_lv_nmos w=0.6u l=0.655u ng=2  ; load unit 2 (on in both windows)
+XC2  U2  X   U2  VSS sg13_lv_nmos w=0.6u l=0.85u ng=2  ; load unit 2 (on in both windows)
 XW2  U2  ENA VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2   ; its switch: on in both windows (N side), off (P side)
-XC3  U3  X   U3  VSS sg13_lv_nmos w=0.6u l=0.655u ng=2  ; load unit 3 (on in both windows)
+XC3  U3  X   U3  VSS sg13_lv_nmos w=0.6u l=0.85u ng=2  ; load unit 3 (on in both windows)
 XW3  U3  ENA VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2   ; its switch: on in both windows (N side), off (P side)
-XC4  U4  X   U4  VSS sg13_lv_nmos w=0.6u l=0.655u ng=2  ; load unit 4 (on in both windows)
+XC4  U4  X   U4  VSS sg13_lv_nmos w=0.6u l=0.85u ng=2  ; load unit 4 (on in both windows)
 XW4  U4  ENA VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2   ; its switch: on in both windows (N side), off (P side)
-XC5  U5  X   U5  VSS sg13_lv_nmos w=0.6u l=0.655u ng=2  ; load unit 5 (on in both windows)
+XC5  U5  X   U5  VSS sg13_lv_nmos w=0.6u l=0.85u ng=2  ; load unit 5 (on in both windows)
 XW5  U5  ENA VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2   ; its switch: on in both windows (N side), off (P side)
-XC6  U6  X   U6  VSS sg13_lv_nmos w=0.6u l=0.655u ng=2  ; load unit 6 (on in both windows)
+XC6  U6  X   U6  VSS sg13_lv_nmos w=0.6u l=0.85u ng=2  ; load unit 6 (on in both windows)
 XW6  U6  ENA VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2   ; its switch: on in both windows (N side), off (P side)
-XC7  U7  X   U7  VSS sg13_lv_nmos w=0.6u l=0.655u ng=2  ; load unit 7 (on in both windows)
+XC7  U7  X   U7  VSS sg13_lv_nmos w=0.6u l=0.85u ng=2  ; load unit 7 (on in both windows)
 XW7  U7  ENA VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2   ; its switch: on in both windows (N side), off (P side)
-XC8  U8  X   U8  VSS sg13_lv_nmos w=0.6u l=0.675u ng=2  ; load unit 8 (wide only)
+XC8  U8  X   U8  VSS sg13_lv_nmos w=0.6u l=0.87u ng=2  ; load unit 8 (wide only)
 XW8  U8  ENW VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2   ; its switch: on in the wide window only (N side), off (P side)
-XC9  U9  X   U9  VSS sg13_lv_nmos w=0.6u l=0.675u ng=2  ; load unit 9 (wide only)
+XC9  U9  X   U9  VSS sg13_lv_nmos w=0.6u l=0.87u ng=2  ; load unit 9 (wide only)
 XW9  U9  ENW VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2   ; its switch: on in the wide window only (N side), off (P side)
-XC10 U10 X   U10 VSS sg13_lv_nmos w=0.6u l=0.675u ng=2  ; load unit 10 (wide only)
+XC10 U10 X   U10 VSS sg13_lv_nmos w=0.6u l=0.87u ng=2  ; load unit 10 (wide only)
 XW10 U10 ENW VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2   ; its switch: on in the wide window only (N side), off (P side)
-XC11 U11 X   U11 VSS sg13_lv_nmos w=0.6u l=0.675u ng=2  ; load unit 11 (wide only)
+XC11 U11 X   U11 VSS sg13_lv_nmos w=0.6u l=0.87u ng=2  ; load unit 11 (wide only)
 XW11 U11 ENW VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2   ; its switch: on in the wide window only (N side), off (P side)
-XC12 U12 X   U12 VSS sg13_lv_nmos w=0.6u l=0.675u ng=2  ; load unit 12 (wide only)
+XC12 U12 X   U12 VSS sg13_lv_nmos w=0.6u l=0.87u ng=2  ; load unit 12 (wide only)
 XW12 U12 ENW VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2   ; its switch: on in the wide window only (N side), off (P side)
-XC13 U13 X   U13 VSS sg13_lv_nmos w=0.6u l=0.675u ng=2  ; load unit 13 (wide only)
+XC13 U13 X   U13 VSS sg13_lv_nmos w=0.6u l=0.87u ng=2  ; load unit 13 (wide only)
 XW13 U13 ENW VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2   ; its switch: on in the wide window only (N side), off (P side)
-XC14 U14 X   U14 VSS sg13_lv_nmos w=0.6u l=0.675u ng=2  ; load unit 14 (wide only)
+XC14 U14 X   U14 VSS sg13_lv_nmos w=0.6u l=0.87u ng=2  ; load unit 14 (wide only)
 XW14 U14 ENW VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2   ; its switch: on in the wide window only (N side), off (P side)
 .ends vdl_ofs
 

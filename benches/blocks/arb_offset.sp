@@ -155,14 +155,8 @@ Cw_t15 t15 0 3f ; estimated wire load
 set num_threads=1
 option method=gear reltol=1e-4
 save v(vdd) v(clks) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
-stop when time = 8.45n
-stop when time = 12.45n
-stop when time = 16.45n
-stop when time = 20.45n
-stop when time = 24.45n
-stop when time = 28.45n
-stop when time = 32.45n
-stop when time = 36.45n
+* one stop at a time: 'stop when time > t' is deleted once met, then the next one is set
+stop when time > 8.45n
 * control vectors are named m_* so that none hides a node voltage; meas prints go to /dev/null,
 * the figures are the echo lines
 let m_sp = vector(15)*0
@@ -180,7 +174,7 @@ while m_ncyc le 8
     while m_k le 15
       let m_tv = -1
       meas tran m_tv find v(t$&m_k) at=m_tread > /dev/null
-      if m_tv lt 0
+      if m_tv lt -0.5
         let m_bad = m_bad + 1
       end
       if m_tv gt m_vh
@@ -199,6 +193,11 @@ while m_ncyc le 8
     alter vcb$&m_k dc = $&m_td
     let m_k = m_k + 1
   end
+  delete all
+  if m_ncyc lt 8
+    let m_next = (4.45 + 4*m_ncyc + 4)*1e-9
+    stop when time > $&m_next
+  end
   let m_ncyc = m_ncyc + 1
   resume
 end
@@ -208,7 +207,7 @@ let m_tlast = 40.5n - 60p
 while m_k le 15
   let m_tv = -1
   meas tran m_tv find v(t$&m_k) at=m_tlast > /dev/null
-  if m_tv lt 0
+  if m_tv lt -0.5
     let m_bad = m_bad + 1
   end
   if m_tv gt m_vh

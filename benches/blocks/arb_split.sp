@@ -211,8 +211,8 @@ save v(vdd) v(clk) v(clks) i(vdda) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t
 * control vectors are named m_* so that none hides a node voltage; meas prints go to /dev/null,
 * the figures are the echo lines
 let m_bad = 0
-stop when time = 8.3n
-stop when time = 12.3n
+* one stop at a time: 'stop when time > t' is deleted once met, then the next one is set
+stop when time > 8.3n
 tran 2p 19.8n
 * --- at 8.3 ns: CLKS rise and tap delays of cycle 1; hold and setup arbiters for cycle 2 (B leads)
 meas tran m_vsup avg v(vdd) from=0.1n to=0.2n > /dev/null
@@ -292,6 +292,8 @@ if m_x gt 3950
 end
 alter vfb15 dc = $&m_x
 alter vfa15 dc = $&m_x
+delete all
+stop when time > 12.3n
 resume
 * --- at 12.3 ns: the same arbiters for cycle 3 (A leads)
 let m_x = 1650
@@ -356,6 +358,7 @@ if m_x gt 3950
 end
 alter vfa15 dc = $&m_x
 alter vfb15 dc = $&m_x
+delete all
 resume
 * --- after the run
 let m_v90 = 0.9*m_vsup
@@ -402,7 +405,7 @@ meas tran m_mn1 min v(t1) from=$&m_w1 to=$&m_cs2 > /dev/null
 meas tran m_mx1 max v(t1) from=$&m_w1 to=$&m_cs2 > /dev/null
 meas tran m_mn2 min v(t1) from=$&m_w2 to=$&m_cs3 > /dev/null
 meas tran m_mx2 max v(t1) from=$&m_w2 to=$&m_cs3 > /dev/null
-if m_v1 lt 0 or m_v2 lt 0 or m_mx1 lt 0 or m_mx2 lt 0
+if m_v1 lt -0.5 or m_v2 lt -0.5 or m_mx1 lt -0.5 or m_mx2 lt -0.5
   let m_bad = m_bad + 1
 end
 let m_d1[0] = m_v1 gt m_vh
@@ -424,7 +427,7 @@ meas tran m_mn1 min v(t2) from=$&m_w1 to=$&m_cs2 > /dev/null
 meas tran m_mx1 max v(t2) from=$&m_w1 to=$&m_cs2 > /dev/null
 meas tran m_mn2 min v(t2) from=$&m_w2 to=$&m_cs3 > /dev/null
 meas tran m_mx2 max v(t2) from=$&m_w2 to=$&m_cs3 > /dev/null
-if m_v1 lt 0 or m_v2 lt 0 or m_mx1 lt 0 or m_mx2 lt 0
+if m_v1 lt -0.5 or m_v2 lt -0.5 or m_mx1 lt -0.5 or m_mx2 lt -0.5
   let m_bad = m_bad + 1
 end
 let m_d1[1] = m_v1 gt m_vh
@@ -446,7 +449,7 @@ meas tran m_mn1 min v(t3) from=$&m_w1 to=$&m_cs2 > /dev/null
 meas tran m_mx1 max v(t3) from=$&m_w1 to=$&m_cs2 > /dev/null
 meas tran m_mn2 min v(t3) from=$&m_w2 to=$&m_cs3 > /dev/null
 meas tran m_mx2 max v(t3) from=$&m_w2 to=$&m_cs3 > /dev/null
-if m_v1 lt 0 or m_v2 lt 0 or m_mx1 lt 0 or m_mx2 lt 0
+if m_v1 lt -0.5 or m_v2 lt -0.5 or m_mx1 lt -0.5 or m_mx2 lt -0.5
   let m_bad = m_bad + 1
 end
 let m_d1[2] = m_v1 gt m_vh
@@ -468,7 +471,7 @@ meas tran m_mn1 min v(t4) from=$&m_w1 to=$&m_cs2 > /dev/null
 meas tran m_mx1 max v(t4) from=$&m_w1 to=$&m_cs2 > /dev/null
 meas tran m_mn2 min v(t4) from=$&m_w2 to=$&m_cs3 > /dev/null
 meas tran m_mx2 max v(t4) from=$&m_w2 to=$&m_cs3 > /dev/null
-if m_v1 lt 0 or m_v2 lt 0 or m_mx1 lt 0 or m_mx2 lt 0
+if m_v1 lt -0.5 or m_v2 lt -0.5 or m_mx1 lt -0.5 or m_mx2 lt -0.5
   let m_bad = m_bad + 1
 end
 let m_d1[3] = m_v1 gt m_vh
@@ -490,7 +493,7 @@ meas tran m_mn1 min v(t5) from=$&m_w1 to=$&m_cs2 > /dev/null
 meas tran m_mx1 max v(t5) from=$&m_w1 to=$&m_cs2 > /dev/null
 meas tran m_mn2 min v(t5) from=$&m_w2 to=$&m_cs3 > /dev/null
 meas tran m_mx2 max v(t5) from=$&m_w2 to=$&m_cs3 > /dev/null
-if m_v1 lt 0 or m_v2 lt 0 or m_mx1 lt 0 or m_mx2 lt 0
+if m_v1 lt -0.5 or m_v2 lt -0.5 or m_mx1 lt -0.5 or m_mx2 lt -0.5
   let m_bad = m_bad + 1
 end
 let m_d1[4] = m_v1 gt m_vh
@@ -522,7 +525,7 @@ meas tran m_mn1 min v(t6) from=$&m_w1 to=$&m_cs2 > /dev/null
 meas tran m_mx1 max v(t6) from=$&m_w1 to=$&m_cs2 > /dev/null
 meas tran m_mn2 min v(t6) from=$&m_w2 to=$&m_cs3 > /dev/null
 meas tran m_mx2 max v(t6) from=$&m_w2 to=$&m_cs3 > /dev/null
-if m_v1 lt 0 or m_v2 lt 0 or m_mx1 lt 0 or m_mx2 lt 0
+if m_v1 lt -0.5 or m_v2 lt -0.5 or m_mx1 lt -0.5 or m_mx2 lt -0.5
   let m_bad = m_bad + 1
 end
 let m_d1[5] = m_v1 gt m_vh
@@ -554,7 +557,7 @@ meas tran m_mn1 min v(t7) from=$&m_w1 to=$&m_cs2 > /dev/null
 meas tran m_mx1 max v(t7) from=$&m_w1 to=$&m_cs2 > /dev/null
 meas tran m_mn2 min v(t7) from=$&m_w2 to=$&m_cs3 > /dev/null
 meas tran m_mx2 max v(t7) from=$&m_w2 to=$&m_cs3 > /dev/null
-if m_v1 lt 0 or m_v2 lt 0 or m_mx1 lt 0 or m_mx2 lt 0
+if m_v1 lt -0.5 or m_v2 lt -0.5 or m_mx1 lt -0.5 or m_mx2 lt -0.5
   let m_bad = m_bad + 1
 end
 let m_d1[6] = m_v1 gt m_vh
@@ -586,7 +589,7 @@ meas tran m_mn1 min v(t8) from=$&m_w1 to=$&m_cs2 > /dev/null
 meas tran m_mx1 max v(t8) from=$&m_w1 to=$&m_cs2 > /dev/null
 meas tran m_mn2 min v(t8) from=$&m_w2 to=$&m_cs3 > /dev/null
 meas tran m_mx2 max v(t8) from=$&m_w2 to=$&m_cs3 > /dev/null
-if m_v1 lt 0 or m_v2 lt 0 or m_mx1 lt 0 or m_mx2 lt 0
+if m_v1 lt -0.5 or m_v2 lt -0.5 or m_mx1 lt -0.5 or m_mx2 lt -0.5
   let m_bad = m_bad + 1
 end
 let m_d1[7] = m_v1 gt m_vh
@@ -618,7 +621,7 @@ meas tran m_mn1 min v(t9) from=$&m_w1 to=$&m_cs3 > /dev/null
 meas tran m_mx1 max v(t9) from=$&m_w1 to=$&m_cs3 > /dev/null
 meas tran m_mn2 min v(t9) from=$&m_w2 to=$&m_cs4 > /dev/null
 meas tran m_mx2 max v(t9) from=$&m_w2 to=$&m_cs4 > /dev/null
-if m_v1 lt 0 or m_v2 lt 0 or m_mx1 lt 0 or m_mx2 lt 0
+if m_v1 lt -0.5 or m_v2 lt -0.5 or m_mx1 lt -0.5 or m_mx2 lt -0.5
   let m_bad = m_bad + 1
 end
 let m_d1[8] = m_v1 gt m_vh
@@ -650,7 +653,7 @@ meas tran m_mn1 min v(t10) from=$&m_w1 to=$&m_cs3 > /dev/null
 meas tran m_mx1 max v(t10) from=$&m_w1 to=$&m_cs3 > /dev/null
 meas tran m_mn2 min v(t10) from=$&m_w2 to=$&m_cs4 > /dev/null
 meas tran m_mx2 max v(t10) from=$&m_w2 to=$&m_cs4 > /dev/null
-if m_v1 lt 0 or m_v2 lt 0 or m_mx1 lt 0 or m_mx2 lt 0
+if m_v1 lt -0.5 or m_v2 lt -0.5 or m_mx1 lt -0.5 or m_mx2 lt -0.5
   let m_bad = m_bad + 1
 end
 let m_d1[9] = m_v1 gt m_vh
@@ -682,7 +685,7 @@ meas tran m_mn1 min v(t11) from=$&m_w1 to=$&m_cs3 > /dev/null
 meas tran m_mx1 max v(t11) from=$&m_w1 to=$&m_cs3 > /dev/null
 meas tran m_mn2 min v(t11) from=$&m_w2 to=$&m_cs4 > /dev/null
 meas tran m_mx2 max v(t11) from=$&m_w2 to=$&m_cs4 > /dev/null
-if m_v1 lt 0 or m_v2 lt 0 or m_mx1 lt 0 or m_mx2 lt 0
+if m_v1 lt -0.5 or m_v2 lt -0.5 or m_mx1 lt -0.5 or m_mx2 lt -0.5
   let m_bad = m_bad + 1
 end
 let m_d1[10] = m_v1 gt m_vh
@@ -714,7 +717,7 @@ meas tran m_mn1 min v(t12) from=$&m_w1 to=$&m_cs3 > /dev/null
 meas tran m_mx1 max v(t12) from=$&m_w1 to=$&m_cs3 > /dev/null
 meas tran m_mn2 min v(t12) from=$&m_w2 to=$&m_cs4 > /dev/null
 meas tran m_mx2 max v(t12) from=$&m_w2 to=$&m_cs4 > /dev/null
-if m_v1 lt 0 or m_v2 lt 0 or m_mx1 lt 0 or m_mx2 lt 0
+if m_v1 lt -0.5 or m_v2 lt -0.5 or m_mx1 lt -0.5 or m_mx2 lt -0.5
   let m_bad = m_bad + 1
 end
 let m_d1[11] = m_v1 gt m_vh
@@ -746,7 +749,7 @@ meas tran m_mn1 min v(t13) from=$&m_w1 to=$&m_cs3 > /dev/null
 meas tran m_mx1 max v(t13) from=$&m_w1 to=$&m_cs3 > /dev/null
 meas tran m_mn2 min v(t13) from=$&m_w2 to=$&m_cs4 > /dev/null
 meas tran m_mx2 max v(t13) from=$&m_w2 to=$&m_cs4 > /dev/null
-if m_v1 lt 0 or m_v2 lt 0 or m_mx1 lt 0 or m_mx2 lt 0
+if m_v1 lt -0.5 or m_v2 lt -0.5 or m_mx1 lt -0.5 or m_mx2 lt -0.5
   let m_bad = m_bad + 1
 end
 let m_d1[12] = m_v1 gt m_vh
@@ -778,7 +781,7 @@ meas tran m_mn1 min v(t14) from=$&m_w1 to=$&m_cs3 > /dev/null
 meas tran m_mx1 max v(t14) from=$&m_w1 to=$&m_cs3 > /dev/null
 meas tran m_mn2 min v(t14) from=$&m_w2 to=$&m_cs4 > /dev/null
 meas tran m_mx2 max v(t14) from=$&m_w2 to=$&m_cs4 > /dev/null
-if m_v1 lt 0 or m_v2 lt 0 or m_mx1 lt 0 or m_mx2 lt 0
+if m_v1 lt -0.5 or m_v2 lt -0.5 or m_mx1 lt -0.5 or m_mx2 lt -0.5
   let m_bad = m_bad + 1
 end
 let m_d1[13] = m_v1 gt m_vh
@@ -810,7 +813,7 @@ meas tran m_mn1 min v(t15) from=$&m_w1 to=$&m_cs3 > /dev/null
 meas tran m_mx1 max v(t15) from=$&m_w1 to=$&m_cs3 > /dev/null
 meas tran m_mn2 min v(t15) from=$&m_w2 to=$&m_cs4 > /dev/null
 meas tran m_mx2 max v(t15) from=$&m_w2 to=$&m_cs4 > /dev/null
-if m_v1 lt 0 or m_v2 lt 0 or m_mx1 lt 0 or m_mx2 lt 0
+if m_v1 lt -0.5 or m_v2 lt -0.5 or m_mx1 lt -0.5 or m_mx2 lt -0.5
   let m_bad = m_bad + 1
 end
 let m_d1[14] = m_v1 gt m_vh

@@ -45,7 +45,27 @@ kit's OSDI models), Verilator and the IHP SG13G2 kit in `$PDK_ROOT`. `signoff ru
 its verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands
 in `signoff/pending`, the list of rows, parts and faults not met or not built yet, which CI prints.
 
-CPU_SECTION
+## CPU time and bench counts
+
+C, the CPU time of one conversion of the whole circuit (about 1,000 PSP devices, the encoder
+co-simulated) on one thread, was measured from the convert bench's runs (23 clock cycles each,
+schematic): 253 s at typical (11 s a conversion) and 190 s at slow_cold (8.3 s), both with other
+simulations sharing the 8 cores. `make cpu` measures it again on ten free-running conversions. The
+solver settings that set C (reltol 1e-3, trapezoidal integration, trtol 1, which ngspice imposes with
+XSPICE bridges) were chosen by an accuracy comparison recorded in doc/failures.md.
+
+| bench | conversions a run (with start-up and encoder latency) | runs in `signoff run` |
+|---|---|---|
+| convert | 23 (16 kept: codes 5, 7, 8, 10, two each, both windows) | 5 corners, and once more for the planted fault |
+| ramp_wide | 123 (70 ramp at 0.35 LSB, 45 bisection steps) | 5 |
+| ramp_narrow | 75 (70 ramp at 0.35 LSB) | 5 |
+| gain | 38 (32 bisection steps) | 5 |
+| offset | 12 (8 bisection steps) | 30 mismatch samples at typical |
+| power | 43 (40 averaged) | 1 |
+| convert_fast | 21 at 2 ns (16 kept) | 1 |
+| vtc_inl | 17 VTC cycles (VTC alone) | 5 |
+
+CI_TIME
 
 ## Layout of the project
 
