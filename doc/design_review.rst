@@ -45,9 +45,12 @@ each finding with the fix as built and the run that covers it. Figures quoted he
      - Offset budget short: a 2 um2 input pair alone gives 11.7 mV 3-sigma; near the peak the
        Vconst devices' mismatch reaches the input multiplied by 2.7 to 3.8.
      - major
-     - Input devices 2.2 um x 2 um (4.4 um2); Vconst devices 4 x 2 um x 2 um (16 um2) at an
-       offset gain of 0.3 to 0.5 (Level-1, plateau side); starving devices of the line 9 um2;
-       arbiter input devices matched.
+     - Input devices 2.4 um x 1.85 um (4.4 um2); Vconst devices 4 x 3 um x 3 um (36 um2) at an
+       offset gain of 0.2 to 0.6 (Level-1, plateau side); clock device and output inverter of
+       the VTC sized for matching (VTC alone 10.8 mV 3-sigma, vtc_offset bench, 30 seeds,
+       schematic); starving devices of the line 13.5 um2 (slow-cell delay sigma 1.85 ps,
+       vdl benches); arbiter input and feedback devices 2 um wide (0.91 ps sigma, arb_offset
+       bench).
      - ``offset`` row, 30 fixed seeds at typical (schematic).
    * - R5
      - The offset cell carries 14 load units on the N side and none on the P side: about 17 ps
@@ -73,8 +76,11 @@ each finding with the fix as built and the run that covers it. Figures quoted he
    * - R8
      - Unequal arbiter input loads (0.5 fF) cost about 1.5 ps per stage, 12 ps at arbiter 8.
      - major
-     - ``cells/arbiter.sp``: A and B drive identical devices; the tie-reads-1 skew is a 5 %
-       wider feedback NMOS inside the latch.
+     - ``cells/arbiter.sp``: A and B drive identical devices; the tie-reads-1 skew is a 2 %
+       wider feedback NMOS inside the latch (+0.4 ps at typical, arb_split bench). The NAND
+       latch still loads its trailing input less than its leading one behind the slow edges of
+       starved cells, so ``cells/vdl.sp`` buffers each line node to its tap with two inverters
+       (steps within 0.8 ps, vdl_line bench, schematic, typical).
      - ``convert`` narrow codes 7 and 8 (function_typ) and ``offset``.
    * - C1
      - With VDB tracking the VTC current, gm/I of the stack at a fixed gate voltage still moves
@@ -85,6 +91,8 @@ each finding with the fix as built and the run that covers it. Figures quoted he
        (``cells/vtc.sp``): where VT rises, the replica's current falls faster than the VTC's,
        tau lengthens and the code gain grows less. Level-1 (model, kit VT and KP at five
        corners): code-gain spread 1.21 with VRG = 0.6 V against 1.43 with the replica at VREF.
-     - Level-1 scan (model); ``gain`` prints the code gain of each window at the five corners
-       (schematic); the five-corner check 0.75 to 1.2 before layout stands in signoff/pending
-       until every corner is inside.
+     - Level-1 scan (model); on transistors (schematic, clean-clone CI run of the first cut)
+       the wide window's code gain is 0.747 of ideal at typical, 0.726 at slow, 0.986 at
+       slow_cold and 0.725 at fast_hot: a spread of 1.36, inside the 1.6 the window allows, but
+       centred low. The five-corner check 0.75 to 1.2 before layout stands in signoff/pending
+       (code-gain-corners) until every corner is inside.

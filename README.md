@@ -25,7 +25,36 @@ confirmed on the kit's PSP models.
 
 ## Results
 
-RESULTS_TABLE
+Figures from transistor-level runs are of the schematic (no block is drawn yet), from the
+clean-clone run of `.ci/run` on commit d516c44 (signoff run, `build/signoff/tadc`) unless a row names
+another run; that run had not finished every bench when this was written, and the rows it had not
+reached are judged by CI. Model figures come from `model/` (Level-1).
+
+| row (limit) | figure | status |
+|---|---|---|
+| function_typ: code error at typical (0) | 0 codes (convert, typical) | met |
+| function: code error, every corner (at most 1) | 0 at typical, fast, fast_hot; 1 at slow and slow_cold (convert) | met |
+| codes_wide, order_wide: missing codes, order errors (0) | 0 and 0 at slow and slow_cold (ramp_wide); typical, fast, fast_hot not finished in that run | met where run |
+| dnl_wide (at most 0.6 LSB) | 0.107 LSB at slow, 0.095 at slow_cold (ramp_wide) | met where run |
+| codes_narrow, order_narrow (0) | 0 and 0 at typical, slow, slow_cold (ramp_narrow) | met where run |
+| gain_ratio (2.0 +- 0.15) | 2.00 at typical (gain bench, that run); 1.97 at fast_hot (signoff sim gain, an earlier snapshot of the line) | met where run |
+| vtc_inl (at most 3 %, on the extracted VTC) | 0.12 % at typical, 0.28 % at slow (vtc_inl, schematic: the VTC is not drawn yet) | met on the schematic; layout pending |
+| offset, 30 seeds, 3-sigma (at most 20 mV) | not reached in that run; block estimate 14.5 mV from the VTC alone (10.8 mV 3-sigma, vtc_offset bench, 30 seeds), the line (1.24 and 1.85 ps a cell) and the arbiter (0.91 ps) | judged by CI |
+| power (at most 1.5 mW) | 0.88 mW (signoff sim power at typical, schematic, an earlier snapshot of the line) | met |
+| sndr (at least 21 dB, model) | model not built | pending |
+| agreement (at most 0.5 LSB, model against slow) | model not built | pending |
+| fast_clock (stretch, 500 MS/s) | not reached in that run | printed only |
+| encoder_bench, encoder_reset, encoder_route, encoder_setup, encoder_hold | not built | pending |
+
+Code gain of the wide window in codes per volt (ideal 100; the plan's window 75 to 120): 74.7 at
+typical (gain bench), 72.6 at slow and 98.6 at slow_cold (slope through the 15 transitions of
+ramp_wide), 72.5 at fast_hot (signoff sim gain, an earlier snapshot of the line). The spread over
+these corners is 1.36, inside the 1.6 that the window allows, but the gain is centred low: every
+corner except slow_cold lies just under 0.75 (signoff/pending, code-gain-corners).
+
+The bias point of the VTC and its Level-1 five-corner scan: `doc/bias_point.md`, with
+`doc/vtc_enob_vs_vconst.png` (VTC ENOB against VCONST, Level-1 at five corners beside PSP at
+typical).
 
 ## Commands
 
@@ -65,7 +94,11 @@ XSPICE bridges) were chosen by an accuracy comparison recorded in doc/failures.m
 | convert_fast | 21 at 2 ns (16 kept) | 1 |
 | vtc_inl | 17 VTC cycles (VTC alone) | 5 |
 
-CI_TIME
+Wall time: the clean-clone run of `.ci/run` on commit d516c44 shared the 8 cores with four other
+simulations and had not finished after 48 minutes, when its ramp_wide runs at typical, fast and
+fast_hot were still going. The plan's budget (longest run 20 min, whole CI 45 min) is not met (signoff/pending,
+ci-time); the run limits in signoff/tadc.toml (ramp_wide 100 min, ramp_narrow 60, gain 45) keep CI
+inside its 120 minutes.
 
 ## Layout of the project
 

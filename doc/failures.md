@@ -83,3 +83,108 @@ said otherwise).
   node to VSS, at most 0.12 nA a node, far below the devices' own leakage at hot); the same
   five-conversion run then took 53 CPU seconds. Every converter bench now also checks that each stop
   of its transient came at the scheduled time, and voids its records if not.
+
+## Arbiter and clock generator (cells/arbiter.sp, cells/clkgen.sp; arb_split, arb_offset and clkgen_t benches, schematic)
+
+- **The arbiter latch does not resolve a 1 ps split within 100 ps.**
+  - Failed: the NAND latch took 150 to 190 ps to separate QA and QB by 0.8 VDD after the later tap edge. It stayed at that speed at every size that was tried.
+  - Cause: at the tie both outputs sit near 0.58 V. With a VT of about 0.5 V (sg13_lv at 1.2 V) the cross-coupled devices have little overdrive there. The regeneration time constant is 27 ps even for a bare inverter pair, and 30 to 36 ps in the NAND latch.
+  - Fix: none inside the latch. The sense-amplifier flip-flop reads a partly resolved latch correctly. arb_split shows a 1 ps split giving the right T when the later tap rises only 25 ps before CLKS. The latch figures are still printed (latch_resolve_*).
+- **The tie skew was too large.**
+  - Failed: a feedback NMOS 5 % wider on the A side gave an offset of +1.2 ps, so a +1 ps split read 1.
+  - Cause: the offset is very sensitive to the feedback device's strength.
+  - Fix: 2 % wider (2.04u against 2u), which gives +0.4 ps at typical.
+- **The input pair was too small for the mismatch budget.**
+  - Failed: with XNA/XNB at w=1u, the offset sigma was 1.5 ps over 30 samples, with one sample at +6 ps.
+  - Cause: the input device's VT mismatch divided by the tap slope dominates, at 0.06 ps/mV. Next comes the feedback NMOS at 0.025 to 0.03 ps/mV. L and W mismatch add nothing measurable.
+  - Fix: input and feedback NMOS at w=2u. Sigma is now 0.91 ps over 30 samples (signoff seeds 1 and 2).
+- **The offset bench moved its stimulus a cycle late.**
+  - Failed: the first bisection bench changed the B-tap pulse source with `alter` between cycles. Every arbiter converged to about 0.1 ps whatever its mismatch; one converged to +7.9 ps.
+  - Cause: a pulse source changed by `alter` during a stopped transient applied the new delay late, and sometimes not at all. The splits the arbiters actually saw lagged the bisection by one or more cycles.
+  - Fix: the sources are behavioural 50 ps ramps, whose edge time is a DC control source. `alter vcbK dc = ...` takes effect at once; checked by measuring the tap splits in the waveforms.
+- **The offset spread was the bench's, not the arbiter's.**
+  - Failed: the first mismatch run gave 2.5 ps sigma.
+  - Cause: the bench's tap inverters carried mismatch too.
+  - Fix: bench devices carry mm_ok=0.
+- **Control vectors overwrote node voltages.**
+  - Failed: the resolve-time measure of the tie failed, and T readings were garbled.
+  - Cause: `let b1 = ...` and `let t8 = ...` in the control section replaced the node-voltage vectors b1 and t8.
+  - Fix: every control vector is named m_*.
+- **'>' in a control-section condition redirected output to a file.**
+  - Failed: `let b = x > vh` gave wrong values and wrote a file named vh.
+  - Cause: ngspice's shell reads '>' as redirection.
+  - Fix: use gt, lt, ge, and, or, not.
+- **The clock generator's CLKV rising edge was slow.**
+  - Failed: the first version, with four gates including the delay stage's capacitor node, delayed CLKV's rise by 290 ps.
+  - Cause: the rising edge had to recharge the D_h capacitor before reaching CLKV.
+  - Fix: CLKV = NAND(CKB, XH1) = CLK or (the delayed CLK). CLK's rise passes two gates (94 ps at typical with the real VTC load) and the delay sets only the falling edge.
+- **D_h and D_s moved when the real VTC took over VDB.**
+  - Failed: with the VTC's VDB (0.459 V at typical, against 0.464 V from the bench diode), D_h was 1.19 ns and D_s 0.85 ns.
+  - Fix: capacitor lengths retuned (XHC l=0.62u, XSC l=0.35u), giving 1.107 ns and 0.801 ns.
+- **The offset bench read T before it settled at the slow corners.**
+  - Failed: arb_offset at slow gave offsets pinned at +-4 ps.
+  - Cause: T was read 3.89 ns into each cycle. At slow, CLKS rises 3.63 ns into the cycle (3.13 ns after CLK) and T settles about 0.37 ns later.
+  - Fix: T is read 60 ps before the next CLK rise, the encoder's register time. The taps fall 3.95 ns into the cycle, after CLKS at every corner.
+- **'stop when time = t' missed stops after the second resume, at slow.**
+  - Failed: the bisection skipped cycles.
+  - Cause: no time point landed exactly on t. A breakpoint source did not help.
+  - Fix: `stop when time > t`, deleted with `delete all` once met, then the next stop is set.
+- **Sentinel checks counted good reads as failed.**
+  - Failed: `if m_tv lt 0` flagged a T read low that settled at -1e-5 V.
+  - Fix: sentinel -1, checked as lt -0.5.
+
+## Vernier delay line (cells/vdl_cell.sp, cells/vdl.sp; vdl_tau and vdl_line benches, schematic, typical unless a corner is named)
+
+
+1. Cell far too slow at the planned current. With the starving device at 4 x the VDB diode
+   (40 uA) and units of about 0.75 fF, the fast cell took 126 ps (target 40-50 ps).
+   Cause: the second inverter's PMOS conducts well only once X has fallen to about 0.4 V (an FO4
+   inverter of this kit measures 80 ps at typical), and X falls slowly at low current; the next
+   cell's input is most of the load, so scaling the whole cell up gains little.
+   Fix: starving device at 45 x the diode, units of about 10 ps each, second inverter skewed
+   3u/1.2u: 64 ps. The 40-50 ps target and the 0.9 ns latency are not met (1.40 ns on the P side).
+
+2. tau_wide / tau_narrow 2.05 at typical and 2.10 at fast_hot. Cause: the R*C of the unit's
+   switch (one finger, 0.8u) against its 7 fF unit is a sizeable part of the X ramp, so a unit
+   adds more delay when X is slower (more units on). Fix: switch and MOS capacitor as two fingers
+   with a shared drain, switch wider relative to its unit: ratio 1.99 to 2.02 over the five
+   corners (vdl_tau).
+
+3. Reset (falling input edge) 120 to 230 ps per cell with a small reset PMOS and a small
+   second-inverter NMOS. Cause: the input NMOS keeps X low until IN falls below its VT, then a
+   small PMOS charges a large X. Fix: PMOS 1.8u and NMOS 1.2u (82/100 ps per fast/slow cell),
+   traded against the information delay. Not met: the low phase takes 1.5 to 1.66 ns to travel
+   the line at typical (target about 1 ns).
+
+4. First step of the line 4 to 8 ps short (wide). Cause: X of the N-side offset cell (14 units on)
+   falls 5 to 8 times slower than X of the P side; its second inverter passes the slow slope to
+   tap N1, and the first fast cell is slower with a slow input edge. Fix: two inverters after the
+   offset cell on both sides; the first step is then within 0.6 ps.
+
+5. Offset 6.5 to 6.8 tau instead of 7. Cause: a step-cell unit also slows the cell's output edge
+   and so the next slow cell; the offset cell's buffer stops that, and in the offset cell the slow
+   X lets the second inverter switch near its static trip. Fix: offset-cell units 3.7 % (both
+   windows) and 6.1 % (wide only) longer than step units; t(N8) - t(P8) at dt = 0 is -0.5 ps (wide)
+   and -0.3 ps (narrow) at typical. Not fixed: offset / tau moves with the corner (see report).
+
+6. tau from the cell bench (20.1 ps) did not match the line (21.7 ps). Cause: the bench drove the
+   slow cell from a fast cell; in the line a slow cell drives a slow cell, whose slower output edge
+   makes it slower still. Fix: in benches/blocks/vdl_tau.sp the two previous stages and the next
+   one are in the same state as the cell under test.
+
+7. With cells/arbiter.sp on bare line nodes the steps depended on which arbiter input leads:
+   22.5 ps where P leads and 19 ps where N leads (1u arbiter input devices), 23.7 and 16.4 ps
+   (2u): t(N8) - t(P8) = -22 ps (wide) and -16 ps (narrow) at dt = 0, and the steps that set the
+   code thresholds (P leading at every earlier tap) were 2 to 3.5 ps above tau in both windows,
+   which would pull the narrow/wide gain ratio to about 1.8. Cause: the NAND latch loads its
+   trailing input less than its leading one (the trailing side's source node is pulled below VSS
+   when the other output falls, then floats up with the input). A small test with ideal drivers
+   showed only 0.3 ps; behind real starved cells the output edge is slow and the load matters
+   more. Fix: a two-inverter buffer (vdl_tap) between each line node and its tap; the steps are
+   then within +-0.8 ps and t(N8) - t(P8) within 0.5 ps. Costs 120 devices and about 0.13 mW.
+
+8. Delay sigma of the slow cell 2.9 ps (limit 2.3 ps) with the starving device at 30 x the diode.
+   Cause: mismatch spread over all devices (input pair, output pair, units, XS each 0.7 to 1.6 ps
+   in a per-group run); larger XN1 or XN2 alone made it worse (3.3 to 3.5 ps). Fix: starving
+   current raised to 45 x the diode with the units lengthened to keep tau: 1.24 ps (fast cell),
+   1.85 ps (slow cell), with the same energy per cycle and a faster cell.
