@@ -1,8 +1,10 @@
 gain: code gain of both windows from the 3-to-4 and 11-to-12 transitions, bisected in one transient
 * The transition from code k-1 to k is where arbiter k flips (below it arbiters 1..k-1 read 1 and
 * above it k+1..15 read 0, so the encoder's majority leaves T_k as it is): T4 and T12 are read directly
-* at the stop 0.3 ns before the next CLK rise, after the sense amplifiers have decided, so one step
-* costs one conversion. The wide window goes first, its two searches taking turns; NARROW is then
+* at a stop 60 ps before the next CLK rise, where the encoder registers them (at slow the sense
+* amplifiers settle only about 0.4 ns after CLKS, late in the cycle). Each input is set at another
+* stop, 0.8 ns before its CLK rise. The two searches of a window take turns, so the input of a
+* conversion depends on the result read one conversion earlier still: one step costs one conversion. The wide window goes first, its two searches taking turns; NARROW is then
 * raised and held for two settling conversions before the narrow searches. Each search starts from a
 * bracket that holds its transition for any code gain from 0.45 to 2.7 of ideal and halves it eight
 * times (to 0.29 mV wide, 0.15 mV narrow). A search that never moved one end of its bracket did not
@@ -48,9 +50,12 @@ while k < nconv
   end
   let k = k + 1
 end
+* two stops a conversion: 0.8 ns before CLK rise k (set input k) and 60 ps before it (read T of k-1)
 let k = 1
 while k < nconv + 1
-  let ts = tck0 + k * tper - 0.3e-9
+  let ts = tck0 + k * tper - 0.8e-9
+  stop when time = $&ts
+  let ts = tck0 + k * tper - 0.06e-9
   stop when time = $&ts
   let k = k + 1
 end
@@ -61,32 +66,14 @@ let bad = 0
 tran 5p $&tend 0 50p
 let k = 1
 while k < nconv + 1
-  * the transient must have stopped exactly here (an interrupted run would put the schedule out of step)
+  * stop A of conversion k: the transient must have stopped exactly here
   let n = length(time) - 1
   let tnow = time[n]
-  let texp = tck0 + k * tper - 0.3e-9
+  let texp = tck0 + k * tper - 0.8e-9
   if abs(tnow - texp) gt 1e-12
     let bad = 1
-    echo "stop $&k reached at $&tnow s, expected $&texp s"
+    echo "stop A $&k reached at $&tnow s, expected $&texp s"
     break
-  end
-  * result of conversion k-1
-  let m = k - 1
-  if sid[m] >= 0
-    let s = sid[m]
-    let n = length(time) - 1
-    if s_k[s] < 8
-      let tb = v(t4)[n] / vdd
-    else
-      let tb = v(t12)[n] / vdd
-    end
-    if tb > 0.5
-      let hi[s] = vin[m]
-      let movhi[s] = 1
-    else
-      let lo[s] = vin[m]
-      let movlo[s] = 1
-    end
   end
   if k < nconv
     if sid[k] >= 0
@@ -100,6 +87,32 @@ while k < nconv + 1
     if k = w0 + 2 * nsteps
       let nv = vdd
       alter Vnar dc = $&nv
+    end
+  end
+  resume
+  * stop B of conversion k: read T of conversion k-1
+  let n = length(time) - 1
+  let tnow = time[n]
+  let texp = tck0 + k * tper - 0.06e-9
+  if abs(tnow - texp) gt 1e-12
+    let bad = 1
+    echo "stop B $&k reached at $&tnow s, expected $&texp s"
+    break
+  end
+  let m = k - 1
+  if sid[m] >= 0
+    let s = sid[m]
+    if s_k[s] < 8
+      let tb = v(t4)[n] / vdd
+    else
+      let tb = v(t12)[n] / vdd
+    end
+    if tb > 0.5
+      let hi[s] = vin[m]
+      let movhi[s] = 1
+    else
+      let lo[s] = vin[m]
+      let movlo[s] = 1
     end
   end
   let k = k + 1

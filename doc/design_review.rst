@@ -92,7 +92,7 @@ each finding with the fix as built and the run that covers it. Figures quoted he
        tau lengthens and the code gain grows less. Level-1 (model, kit VT and KP at five
        corners): code-gain spread 1.21 with VRG = 0.6 V against 1.43 with the replica at VREF.
      - Level-1 scan (model); on transistors (schematic, clean-clone CI run of the first cut)
-       the wide window's code gain is 0.747 of ideal at typical, 0.726 at slow, 0.986 at
-       slow_cold and 0.725 at fast_hot: a spread of 1.36, inside the 1.6 the window allows, but
-       centred low. The five-corner check 0.75 to 1.2 before layout stands in signoff/pending
+       the wide window's code gain is 0.75 of ideal at typical, 0.83 at fast, 0.68 to 0.73 at
+       slow, 0.99 at slow_cold and 0.71 at fast_hot (README): a spread of about 1.4, inside the
+       1.6 the window allows, but centred low. The five-corner check 0.75 to 1.2 before layout stands in signoff/pending
        (code-gain-corners) until every corner is inside.

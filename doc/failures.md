@@ -188,3 +188,15 @@ said otherwise).
    in a per-group run); larger XN1 or XN2 alone made it worse (3.3 to 3.5 ps). Fix: starving
    current raised to 45 x the diode with the units lengthened to keep tau: 1.24 ps (fast cell),
    1.85 ps (slow cell), with the same energy per cycle and a faster cell.
+
+## Gain bench timing at the slow corners
+
+- **Code gain at slow read from a stale arbiter output.** The gain bench first read T4 and T12 at
+  its input stop, 0.3 ns before the next CLK rise. At slow the sense amplifiers settle only about
+  0.4 ns after CLKS, late in the cycle, so the bench read the previous conversion's decision: the
+  clean-clone CI run of the first cut gave 49 codes per volt at slow from the gain bench against
+  72.6 from the 15 transitions of ramp_wide (schematic), and 82.6 against 98.6 at slow_cold. Fix:
+  two stops a conversion, the input set 0.8 ns before the CLK rise and T read 60 ps before it,
+  where the encoder registers it; the two searches of a window take turns, so a step still costs
+  one conversion. The offset bench runs at typical only, where T has settled by its read, 0.3 ns
+  before the rise.
