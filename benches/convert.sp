@@ -68,7 +68,8 @@ while k < nstop
       let b1 = v(d1)[n]
       let b2 = v(d2)[n]
       let b3 = v(d3)[n]
-      let code = b0 + 2 * b1 + 4 * b2 + 8 * b3
+      * each bit read as 0 or 1 (a bridge output may sit a few microvolts off its level)
+      let code = (b0 gt 0.5) + 2 * (b1 gt 0.5) + 4 * (b2 gt 0.5) + 8 * (b3 gt 0.5)
       let unk = (abs(b0 - 0.5) lt 0.4) + (abs(b1 - 0.5) lt 0.4) + (abs(b2 - 0.5) lt 0.4) + (abs(b3 - 0.5) lt 0.4)
       if unk > 0
         let code = -1

@@ -55,8 +55,8 @@ while k < nconv + 1
   let m = k - 1
   if m >= b0
     let n = length(time) - 1
-    let t8 = v(t8)[n] / vdd
-    if t8 > 0.5
+    let t8now = v(t8)[n] / vdd
+    if t8now > 0.5
       let hi = vin[m]
       let movhi = 1
     else

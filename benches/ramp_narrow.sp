@@ -67,7 +67,8 @@ while k < nstop
     let c1 = v(d1)[n]
     let c2 = v(d2)[n]
     let c3 = v(d3)[n]
-    let cc = c0 + 2 * c1 + 4 * c2 + 8 * c3
+    * each bit read as 0 or 1 (a bridge output may sit a few microvolts off its level)
+    let cc = (c0 gt 0.5) + 2 * (c1 gt 0.5) + 4 * (c2 gt 0.5) + 8 * (c3 gt 0.5)
     let unk = (abs(c0 - 0.5) lt 0.4) + (abs(c1 - 0.5) lt 0.4) + (abs(c2 - 0.5) lt 0.4) + (abs(c3 - 0.5) lt 0.4)
     if unk > 0
       let cc = -1

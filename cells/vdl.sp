@@ -2,7 +2,7 @@
 *
 * OUTP -> offset cell (P side) -> 14 slow cells; OUTN -> offset cell (N side) -> 14 fast cells.
 * Tap k (k = 1..15) is taken after the offset cell and k-1 step cells, so at tap k the P edge
-* leads the N edge by dt + (8-k)*tau: +7 tau at tap 1, 0 at tap 8, -7 tau at tap 15.
+* arrives dt + (8-k)*tau before the N edge: +7 tau at tap 1, 0 at tap 8, -7 tau at tap 15.
 * Information edges rise at every tap; the low phase resets the line behind them.
 *
 * Offset cells (design review R5): the N side carries 14 load units, all on in the wide window
@@ -12,10 +12,11 @@
 * Step cells: P side slow (EN1 = VDD, EN2 = ENW: two units in wide, one in narrow), N side fast
 * (EN1 = EN2 = VSS, both units present and off). ENW = NOT NARROW.
 * Tap buffers: each line node drives the next cell and a buffer of two inverters (vdl_tap), and
-* the buffer drives the tap port and its arbiter input. A NAND-latch arbiter loads its trailing
-* input less than its leading one (the trailing input's source node floats once the other side
-* has won); on bare line nodes that made the steps about 7 ps longer where P leads than where N
-* leads (t(N8) - t(P8) = -22 ps at dt = 0, wide, with cells/arbiter.sp of 2u input devices).
+* the buffer drives the tap port and its arbiter input. A NAND-latch arbiter loads its later
+* input less than its earlier one (the later input's source node floats once the other side has
+* won); on bare line nodes that made the steps about 7 ps longer where the P edge comes first than
+* where the N edge does (t(N8) - t(P8) = -22 ps at dt = 0, wide, with cells/arbiter.sp of 2u
+* input devices).
 * Behind the buffers the line sees nearly the same load whatever the arbiters do (steps within
 * +-0.8 ps); at its own tie an arbiter sees equal edges.
 * The last line nodes drive a dummy cell each, so every line node sees one cell input and one
@@ -27,17 +28,20 @@
 * Offset unit lengths: a unit of the offset cell adds less delay than a step-cell unit. In a
 * step cell a unit also slows the cell's output edge, which slows the next slow cell; the offset
 * cell's buffer stops that, and its slow X lets the second inverter switch near its static trip.
-* The 7 units on in both windows are 3.7 % longer and the 7 wide-only units 6.1 % longer than the
-* step-cell units (0.85u, 0.87u against 0.82u). With them t(N8) - t(P8) at dt = 0 is -0.5 ps
-* (wide) and -0.3 ps (narrow) at typical (benches/blocks/vdl_line.sp); offset / tau still moves
-* with the corner.
+* The 7 units on in both windows are 2.1 % longer and the 7 wide-only units 4.2 % longer than the
+* step-cell units (0.735u, 0.75u against 0.72u). With them t(N8) - t(P8) at dt = 0 is +0.13 ps
+* (wide) and -0.11 ps (narrow) at typical, tau 17.2 ps and 8.6 ps (benches/blocks/vdl_line.sp,
+* schematic); offset / tau still moves with the corner (6.9 tau at slow to 7.3 tau at fast and
+* fast_hot, wide, measured with the earlier 0.82u units).
 *
 * The offset cell is the vdl_cell circuit with 14 load units on X in place of 2, followed by two
-* inverters. X of the N-side offset cell falls 5 to 8 times slower than that of the P side, and
-* the second inverter passes that slope on: without the buffer the first step cell on the N side
-* sees a slow input edge and the first step comes out 4 to 8 ps short. Both sides carry the same
-* buffer, so P1 and N1 get the same sharp edge. Its input devices are those of vdl_cell, so the
-* VTC sees one vdl_cell input on each side.
+* inverters. Each group of 7 units (with its 7 switches) is one device of 14 fingers, which keeps
+* the simulated device count down; per finger it is the step cell's unit. X of the N-side offset
+* cell falls 5 to 8 times slower than that of the P side, and the second inverter passes that
+* slope on: without the buffer the first step cell on the N side sees a slow input edge and the
+* first step comes out 4 to 8 ps short. Both sides carry the same buffer, so P1 and N1 get the
+* same sharp edge. Its input devices are those of vdl_cell, so the VTC sees one vdl_cell input on
+* each side.
 .include vdl_cell.sp
 
 .subckt vdl_ofs IN OUT ENA ENW VDB VDD VSS
@@ -50,34 +54,10 @@ XB1P O2 O1  VDD VDD sg13_lv_pmos w=2u l=0.13u          ; buffer: restores the ed
 XB1N O2 O1  VSS VSS sg13_lv_nmos w=1u l=0.13u
 XB2P OUT O2 VDD VDD sg13_lv_pmos w=3u l=0.13u          ; drives tap 1 (arbiter, first step cell, wire) as a vdl_cell output does
 XB2N OUT O2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-XC1  U1  X   U1  VSS sg13_lv_nmos w=0.6u l=0.85u ng=2  ; load unit 1 (on in both windows)
-XW1  U1  ENA VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2   ; its switch: on in both windows (N side), off (P side)
-XC2  U2  X   U2  VSS sg13_lv_nmos w=0.6u l=0.85u ng=2  ; load unit 2 (on in both windows)
-XW2  U2  ENA VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2   ; its switch: on in both windows (N side), off (P side)
-XC3  U3  X   U3  VSS sg13_lv_nmos w=0.6u l=0.85u ng=2  ; load unit 3 (on in both windows)
-XW3  U3  ENA VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2   ; its switch: on in both windows (N side), off (P side)
-XC4  U4  X   U4  VSS sg13_lv_nmos w=0.6u l=0.85u ng=2  ; load unit 4 (on in both windows)
-XW4  U4  ENA VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2   ; its switch: on in both windows (N side), off (P side)
-XC5  U5  X   U5  VSS sg13_lv_nmos w=0.6u l=0.85u ng=2  ; load unit 5 (on in both windows)
-XW5  U5  ENA VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2   ; its switch: on in both windows (N side), off (P side)
-XC6  U6  X   U6  VSS sg13_lv_nmos w=0.6u l=0.85u ng=2  ; load unit 6 (on in both windows)
-XW6  U6  ENA VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2   ; its switch: on in both windows (N side), off (P side)
-XC7  U7  X   U7  VSS sg13_lv_nmos w=0.6u l=0.85u ng=2  ; load unit 7 (on in both windows)
-XW7  U7  ENA VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2   ; its switch: on in both windows (N side), off (P side)
-XC8  U8  X   U8  VSS sg13_lv_nmos w=0.6u l=0.87u ng=2  ; load unit 8 (wide only)
-XW8  U8  ENW VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2   ; its switch: on in the wide window only (N side), off (P side)
-XC9  U9  X   U9  VSS sg13_lv_nmos w=0.6u l=0.87u ng=2  ; load unit 9 (wide only)
-XW9  U9  ENW VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2   ; its switch: on in the wide window only (N side), off (P side)
-XC10 U10 X   U10 VSS sg13_lv_nmos w=0.6u l=0.87u ng=2  ; load unit 10 (wide only)
-XW10 U10 ENW VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2   ; its switch: on in the wide window only (N side), off (P side)
-XC11 U11 X   U11 VSS sg13_lv_nmos w=0.6u l=0.87u ng=2  ; load unit 11 (wide only)
-XW11 U11 ENW VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2   ; its switch: on in the wide window only (N side), off (P side)
-XC12 U12 X   U12 VSS sg13_lv_nmos w=0.6u l=0.87u ng=2  ; load unit 12 (wide only)
-XW12 U12 ENW VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2   ; its switch: on in the wide window only (N side), off (P side)
-XC13 U13 X   U13 VSS sg13_lv_nmos w=0.6u l=0.87u ng=2  ; load unit 13 (wide only)
-XW13 U13 ENW VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2   ; its switch: on in the wide window only (N side), off (P side)
-XC14 U14 X   U14 VSS sg13_lv_nmos w=0.6u l=0.87u ng=2  ; load unit 14 (wide only)
-XW14 U14 ENW VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2   ; its switch: on in the wide window only (N side), off (P side)
+XCA  UA  X   UA  VSS sg13_lv_nmos w=4.2u l=0.75u ng=14 ; 7 load units on in both windows (N side), as one device of 7 x 2 fingers
+XWA  UA  ENA VSS VSS sg13_lv_nmos w=10.5u l=0.13u ng=14 ; their switch, 7 unit switches as one device
+XCB  UB  X   UB  VSS sg13_lv_nmos w=4.2u l=0.765u ng=14 ; 7 load units on in the wide window only (N side)
+XWB  UB  ENW VSS VSS sg13_lv_nmos w=10.5u l=0.13u ng=14 ; their switch
 .ends vdl_ofs
 
 * Tap buffer: small first inverter (light, fixed load on the line node; W*L kept for matching, as

@@ -91,8 +91,14 @@ each finding with the fix as built and the run that covers it. Figures quoted he
        (``cells/vtc.sp``): where VT rises, the replica's current falls faster than the VTC's,
        tau lengthens and the code gain grows less. Level-1 (model, kit VT and KP at five
        corners): code-gain spread 1.21 with VRG = 0.6 V against 1.43 with the replica at VREF.
-     - Level-1 scan (model); on transistors (schematic, clean-clone CI run of the first cut)
-       the wide window's code gain is 0.75 of ideal at typical, 0.83 at fast, 0.68 to 0.73 at
-       slow, 0.99 at slow_cold and 0.71 at fast_hot (README): a spread of about 1.4, inside the
-       1.6 the window allows, but centred low. The five-corner check 0.75 to 1.2 before layout stands in signoff/pending
-       (code-gain-corners) until every corner is inside.
+       Centring: the step cells' load units at 0.735u (tau 17.6 ps wide, 8.8 ps narrow at
+       typical, vdl_line bench, schematic), which puts both windows' corner ranges between 0.75
+       and 1.2.
+     - Level-1 scan (model); on transistors the gain bench (``signoff sim ... gain`` at each
+       corner, schematic, this commit's cells, step-cell units 0.735u) gives the wide window's code
+       gain as 0.77 (slow), 0.98 (fast_hot), 1.03 (typical), 1.11 (slow_cold) and 1.16 (fast) of
+       ideal, and the narrow window's as 0.76, 0.95, 1.03, 1.10 and 1.19: inside 0.75 to 1.2 at all
+       five corners in both windows. The first cut's 'centred low' reading came mostly from the
+       gain bench's early read of the arbiter outputs (doc/failures.md); the margin is small at
+       slow (wide and narrow) and at fast (narrow), where the spread of the narrow window (1.56)
+       nearly fills the 1.6 that the window allows.

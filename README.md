@@ -25,34 +25,43 @@ confirmed on the kit's PSP models.
 
 ## Results
 
-Figures from transistor-level runs are of the schematic (no block is drawn yet), from the
-clean-clone run of `.ci/run` on commit d516c44 (signoff run, `build/signoff/tadc`) unless a row names
-another run; that run had not finished every bench when this was written, and the rows it had not
-reached are judged by CI. Model figures come from `model/` (Level-1).
+All transistor-level figures are of the schematic (no block is drawn yet). Runs named "this
+commit" are `signoff sim signoff/tadc.toml BENCH --corner C` on this commit's cells; runs named
+"1c1c749" are the same command on the previous line (step-cell load units 0.82u instead of 0.735u,
+same VTC, arbiters and clock generator) or the first CI run on that commit. Model figures come from
+`model/` (Level-1).
 
 | row (limit) | figure | status |
 |---|---|---|
-| function_typ: code error at typical (0) | 0 codes (convert, typical) | met |
-| function: code error, every corner (at most 1) | 0 at typical, fast, fast_hot; 1 at slow and slow_cold (convert) | met |
-| codes_wide, order_wide: missing codes, order errors (0) | 0 and 0 at slow and slow_cold (ramp_wide); typical, fast, fast_hot not finished in that run | met where run |
-| dnl_wide (at most 0.6 LSB) | 0.107 LSB at slow, 0.095 at slow_cold (ramp_wide) | met where run |
-| codes_narrow, order_narrow (0) | 0 and 0 at typical, slow, slow_cold (ramp_narrow) | met where run |
-| gain_ratio (2.0 +- 0.15) | 2.00 typical, 2.02 fast, 1.97 fast_hot, 2.03 slow_cold (gain bench, that run); 1.97 at slow (signoff sim gain with the bench's read of T moved to 60 ps before the CLK rise, this commit) | met |
-| vtc_inl (at most 3 %, on the extracted VTC) | 0.12 % at typical, 0.28 % at slow (vtc_inl, schematic: the VTC is not drawn yet) | met on the schematic; layout pending |
-| offset, 30 seeds, 3-sigma (at most 20 mV) | not reached in that run; block estimate 14.5 mV from the VTC alone (10.8 mV 3-sigma, vtc_offset bench, 30 seeds), the line (1.24 and 1.85 ps a cell) and the arbiter (0.91 ps) | judged by CI |
-| power (at most 1.5 mW) | 0.88 mW (signoff sim power at typical, schematic, an earlier snapshot of the line) | met |
+| function_typ: code error at typical (0) | 0 codes (convert, typical, this commit) | met |
+| function: code error, every corner (at most 1) | 0 at typical; 1 at slow, slow_cold, fast and fast_hot, where the code gain is 0.77 to 1.16 of ideal (convert, this commit) | met |
+| codes_wide, order_wide: missing codes, order errors (0) | 0 and 0 at typical, fast_hot, slow, slow_cold (ramp_wide, 1c1c749); fast: see below | met where run |
+| dnl_wide (at most 0.6 LSB) | 0.058 LSB at typical, 0.229 at fast_hot (ramp_wide, 1c1c749), 0.107 at slow, 0.095 at slow_cold (first CI run, 1c1c749) | met where run |
+| codes_narrow, order_narrow (0) | 0 and 0 at all five corners (ramp_narrow, 1c1c749) | met on the previous line |
+| gain_ratio (2.0 +- 0.15) | 2.00 typical, 1.96 slow, 2.05 fast, 1.98 slow_cold, 1.94 fast_hot (gain, this commit) | met |
+| vtc_inl (at most 3 %, on the extracted VTC) | 0.12 % at typical, 0.28 % at slow (vtc_inl, first CI run; the VTC and its load are unchanged since) | met on the schematic; layout pending |
+| offset, 30 seeds, 3-sigma (at most 20 mV) | mean -1.6 mV, sigma 6.4 mV: the 3-sigma envelope reaches -20.9 mV (offset, typical, this commit) | not met (signoff/pending) |
+| power (at most 1.5 mW) | 0.88 mW (power, typical, 1c1c749) | met |
 | sndr (at least 21 dB, model) | model not built | pending |
 | agreement (at most 0.5 LSB, model against slow) | model not built | pending |
-| fast_clock (stretch, 500 MS/s) | not reached in that run | printed only |
+| fast_clock (stretch, 500 MS/s) | 15 of 16 conversions wrong (first CI run, 1c1c749) | missed, printed only |
 | encoder_bench, encoder_reset, encoder_route, encoder_setup, encoder_hold | not built | pending |
 
-Code gain of the wide window in codes per volt (ideal 100; the plan's window 75 to 120): 74.7 at
-typical, 82.6 at fast and 71.2 at fast_hot (gain bench, that run); 67.5 at slow (signoff sim gain,
-this commit's bench) and 72.6 from the 15 transitions of ramp_wide at slow; 98.6 at slow_cold (15
-transitions of ramp_wide). That run's gain bench read the arbiters too early at slow and slow_cold
-(doc/failures.md); its figures there are not used. The spread over
-these corners is about 1.4 to 1.46, inside the 1.6 that the window allows, but the gain is centred
-low: typical, slow and fast_hot lie under 75 (signoff/pending, code-gain-corners).
+ramp_wide at fast on 1c1c749 found 14 transitions, each one code high: the bench summed the
+encoder bridges' output voltages into a code, and a code read a hair below its integer failed the
+comparison (doc/failures.md). The bench now rounds each bit; its first run at fast on this commit
+is CI's, unless a figure above names it.
+
+Code gain (gain bench, this commit), in codes per volt and as a fraction of ideal (100 wide, 200
+narrow); the plan asks 0.75 to 1.2 at every corner before layout:
+
+| corner | wide | narrow |
+|---|---|---|
+| slow | 77.5 (0.77) | 152.0 (0.76) |
+| fast_hot | 98.1 (0.98) | 190.0 (0.95) |
+| typical | 103.3 (1.03) | 206.6 (1.03) |
+| slow_cold | 111.3 (1.11) | 220.8 (1.10) |
+| fast | 115.5 (1.16) | 237.0 (1.19) |
 
 The bias point of the VTC and its Level-1 five-corner scan: `doc/bias_point.md`, with
 `doc/vtc_enob_vs_vconst.png` (VTC ENOB against VCONST, Level-1 at five corners beside PSP at
@@ -96,11 +105,13 @@ XSPICE bridges) were chosen by an accuracy comparison recorded in doc/failures.m
 | convert_fast | 21 at 2 ns (16 kept) | 1 |
 | vtc_inl | 17 VTC cycles (VTC alone) | 5 |
 
-Wall time: the clean-clone run of `.ci/run` on commit d516c44 shared the 8 cores with four other
-simulations and had not finished after 48 minutes, when its ramp_wide runs at typical, fast and
-fast_hot were still going. The plan's budget (longest run 20 min, whole CI 45 min) is not met (signoff/pending,
-ci-time); the run limits in signoff/tadc.toml (ramp_wide 100 min, ramp_narrow 60, gain 45) keep CI
-inside its 120 minutes.
+Wall time: the first CI run of the whole sign-off (commit 1c1c749, 8 cores) took 57 minutes
+(3418 s for `.ci/run`), within CI's 120 but over the plan's 45; its longest runs are ramp_wide's
+(about 25 to 50 min at one corner when the cores are shared). The plan's budget (longest run 20
+min, whole CI 45 min) is not met (signoff/pending, ci-time); the run limits in signoff/tadc.toml
+(ramp_wide 100 min, ramp_narrow 60, gain 45) keep CI inside its 120 minutes. The offset cells'
+load units and their switches, 28 devices a side before, are now four a side (same fingers), which removes 48
+of the line's devices.
 
 ## Layout of the project
 

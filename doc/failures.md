@@ -200,3 +200,38 @@ said otherwise).
   where the encoder registers it; the two searches of a window take turns, so a step still costs
   one conversion. The offset bench runs at typical only, where T has settled by its read, 0.3 ns
   before the rise.
+
+## Benches in the first sign-off run on CI
+
+That run (clean clone on CI, commit 1c1c749, schematic) failed on two benches; both were rerun here
+with `signoff sim` on the same commit at one corner.
+
+- **offset: all 30 runs voided.** The bench stored its read of T8 in a control vector named `t8`,
+  the name of the node it reads (`let t8 = v(t8)[n] / vdd`). From the next read on, ngspice warned
+  'upper limit 1377 should be 277' at every step (the read no longer indexed the node's vector),
+  and signoff voids a run on such a line, so the row had no value. Fix: the read is stored as
+  `t8now`; the nominal run (`signoff sim ... offset --samples 0`, typical) then printed no such
+  warning and -0.47 mV. Control vectors in the benches are not named after nodes.
+- **ramp_wide at fast: 14 transitions, each one code high, the last missing.** The code was the sum
+  of the encoder bridge outputs' voltages (0 or 1 V) weighted by 2^i. Every bracket the bench took
+  from its ramp lay at the next code's first sample and code 15 was never counted, the pattern of
+  a code read a hair below its integer (14.99999 fails `code >= 15`); at typical and fast_hot the
+  same bench found all 15. Fix: each bit is compared with 0.5 before the sum (convert, ramp_wide,
+  ramp_narrow, convert_fast).
+
+## Code gain over the corners (second review of the plan, case C1)
+
+- **The first gain figures were low at every corner, not only at slow.** The first CI run's gain
+  bench gave 74.7 codes per volt at typical and 71.2 at fast_hot (wide), while the 15 transitions
+  of ramp_wide on the same line gave 98.7 and 101.6 (signoff sim ramp_wide, commit 1c1c749): the
+  early read of T (previous section) had lowered the gain bench's figures at those corners too, so
+  the 'centred low' finding of the first cut was largely the bench's. The gain bench and ramp_wide
+  do not measure the same slope (two transitions, 4 and 12, against a line through 15): at slow,
+  with the corrected bench, 67.5 against 72.6.
+- **Wide gain centred, narrow gain over 1.2 at fast.** With the step-cell units shortened from
+  0.82u to 0.72u (tau 17.2 ps wide, 8.6 ps narrow at typical, vdl_line) the gain bench gave, wide:
+  78.4 (slow), 99.2 (fast_hot), 105.3 (typical), 114.1 (slow_cold), 119.6 (fast) codes per volt,
+  inside 75 to 120; narrow: 154.5, 190.0, 210.5, 229.1, 245.6, the last above 240. The narrow
+  window's spread (1.59) is larger than the wide one's (1.53) because the narrow/wide ratio moves
+  from 1.92 (fast_hot) to 2.05 (fast). Fix: units 0.735u, which centres both windows between
+  their limits (offset-cell units 0.75u and 0.765u re-centred with it).
