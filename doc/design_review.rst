@@ -95,10 +95,9 @@ each finding with the fix as built and the run that covers it. Figures quoted he
        typical, vdl_line bench, schematic), which puts both windows' corner ranges between 0.75
        and 1.2.
      - Level-1 scan (model); on transistors the gain bench (``signoff sim ... gain`` at each
-       corner, schematic, this commit's cells, step-cell units 0.735u) gives the wide window's code
-       gain as 0.77 (slow), 0.98 (fast_hot), 1.03 (typical), 1.11 (slow_cold) and 1.16 (fast) of
-       ideal, and the narrow window's as 0.76, 0.95, 1.03, 1.10 and 1.19: inside 0.75 to 1.2 at all
-       five corners in both windows. The first cut's 'centred low' reading came mostly from the
-       gain bench's early read of the arbiter outputs (doc/failures.md); the margin is small at
-       slow (wide and narrow) and at fast (narrow), where the spread of the narrow window (1.56)
-       nearly fills the 1.6 that the window allows.
+       corner, schematic, step-cell units 0.735u) gives the wide window's code gain as 0.77
+       (slow) to 1.16 (fast) of ideal and the narrow window's as 0.76 to 1.19, but the line
+       through ramp_wide's 15 transitions, the specification's measure of code gain, gives 1.26
+       at fast. The check stands open in signoff/pending (code-gain-corners). The first cut's
+       'centred low' reading came mostly from the gain bench's early read of the arbiter
+       outputs (doc/failures.md).

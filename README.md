@@ -35,9 +35,9 @@ same VTC, arbiters and clock generator) or the first CI run on that commit. Mode
 |---|---|---|
 | function_typ: code error at typical (0) | 0 codes (convert, typical, this commit) | met |
 | function: code error, every corner (at most 1) | 0 at typical; 1 at slow, slow_cold, fast and fast_hot, where the code gain is 0.77 to 1.16 of ideal (convert, this commit) | met |
-| codes_wide, order_wide: missing codes, order errors (0) | 0 and 0 at typical, fast_hot, slow, slow_cold (ramp_wide, 1c1c749); fast: see below | met where run |
-| dnl_wide (at most 0.6 LSB) | 0.058 LSB at typical, 0.229 at fast_hot (ramp_wide, 1c1c749), 0.107 at slow, 0.095 at slow_cold (first CI run, 1c1c749) | met where run |
-| codes_narrow, order_narrow (0) | 0 and 0 at all five corners (ramp_narrow, 1c1c749) | met on the previous line |
+| codes_wide, order_wide: missing codes, order errors (0) | 0 and 0 at fast (ramp_wide, this commit); 0 and 0 at typical, fast_hot, slow, slow_cold (ramp_wide, 1c1c749) | met where run |
+| dnl_wide (at most 0.6 LSB) | 0.41 LSB at fast (ramp_wide, this commit); 0.058 at typical, 0.229 at fast_hot (ramp_wide, 1c1c749), 0.107 at slow, 0.095 at slow_cold (first CI run, 1c1c749) | met where run |
+| codes_narrow, order_narrow (0) | 0 and 0 at fast (ramp_narrow, this commit); 0 and 0 at the other four corners (ramp_narrow, 1c1c749) | met where run |
 | gain_ratio (2.0 +- 0.15) | 2.00 typical, 1.96 slow, 2.05 fast, 1.98 slow_cold, 1.94 fast_hot (gain, this commit) | met |
 | vtc_inl (at most 3 %, on the extracted VTC) | 0.12 % at typical, 0.28 % at slow (vtc_inl, first CI run; the VTC and its load are unchanged since) | met on the schematic; layout pending |
 | offset, 30 seeds, 3-sigma (at most 20 mV) | mean -1.6 mV, sigma 6.4 mV: the 3-sigma envelope reaches -20.9 mV (offset, typical, this commit) | not met (signoff/pending) |
@@ -49,19 +49,27 @@ same VTC, arbiters and clock generator) or the first CI run on that commit. Mode
 
 ramp_wide at fast on 1c1c749 found 14 transitions, each one code high: the bench summed the
 encoder bridges' output voltages into a code, and a code read a hair below its integer failed the
-comparison (doc/failures.md). The bench now rounds each bit; its first run at fast on this commit
-is CI's, unless a figure above names it.
+comparison (doc/failures.md). The bench now rounds each bit; at fast on this commit (signoff sim
+ramp_wide) it finds all 15: no missing code, no order error, DNL 0.41 LSB.
 
-Code gain (gain bench, this commit), in codes per volt and as a fraction of ideal (100 wide, 200
-narrow); the plan asks 0.75 to 1.2 at every corner before layout:
+Code gain, in codes per volt and as a fraction of ideal (100 wide, 200 narrow); the plan asks 0.75
+to 1.2 at every corner before layout, and the specification measures it as the slope of a line
+through a window's 15 transitions. The gain bench bisects only transitions 4 and 12, its two
+searches taking turns (the input jumps by about 70 mV from one conversion to the next); ramp_wide
+locates all 15 on a slow ramp. At fast the two differ by 9 %, which points to a memory of the
+previous sample in the gain bench's alternating inputs (not yet run down):
 
-| corner | wide | narrow |
-|---|---|---|
-| slow | 77.5 (0.77) | 152.0 (0.76) |
-| fast_hot | 98.1 (0.98) | 190.0 (0.95) |
-| typical | 103.3 (1.03) | 206.6 (1.03) |
-| slow_cold | 111.3 (1.11) | 220.8 (1.10) |
-| fast | 115.5 (1.16) | 237.0 (1.19) |
+| corner | wide, gain bench | narrow, gain bench | wide, ramp_wide (15 transitions) |
+|---|---|---|---|
+| slow | 77.5 (0.77) | 152.0 (0.76) | not run on this commit |
+| fast_hot | 98.1 (0.98) | 190.0 (0.95) | not run on this commit |
+| typical | 103.3 (1.03) | 206.6 (1.03) | not run on this commit |
+| slow_cold | 111.3 (1.11) | 220.8 (1.10) | not run on this commit |
+| fast | 115.5 (1.16) | 237.0 (1.19) | 126.1 (1.26): over |
+
+All from `signoff sim` on this commit (schematic). On 1c1c749, whose tau was 1.14 times longer,
+ramp_wide gave 72.6 (slow), 98.6 (slow_cold), 98.7 (typical) and 101.6 (fast_hot). The five-corner
+check stands open in signoff/pending (code-gain-corners).
 
 The bias point of the VTC and its Level-1 five-corner scan: `doc/bias_point.md`, with
 `doc/vtc_enob_vs_vconst.png` (VTC ENOB against VCONST, Level-1 at five corners beside PSP at

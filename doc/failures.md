@@ -234,4 +234,25 @@ with `signoff sim` on the same commit at one corner.
   inside 75 to 120; narrow: 154.5, 190.0, 210.5, 229.1, 245.6, the last above 240. The narrow
   window's spread (1.59) is larger than the wide one's (1.53) because the narrow/wide ratio moves
   from 1.92 (fast_hot) to 2.05 (fast). Fix: units 0.735u, which centres both windows between
-  their limits (offset-cell units 0.75u and 0.765u re-centred with it).
+  their limits on the gain bench (offset-cell units 0.75u and 0.765u re-centred with it).
+- **The gain bench and ramp_wide disagree at fast.** With the 0.735u units the gain bench gave
+  115.5 codes per volt at fast (transitions 4 and 12 at -34.5 and +34.8 mV), while ramp_wide's 15
+  transitions gave 126.1 (4 and 12 at -31.1 and +32.4 mV). Both ends move inwards by the same
+  3.4 mV, about 5 % of the 69 mV jump between the gain bench's alternating inputs, which points to
+  a memory of the previous sample; not run down yet. The specification measures code gain on the
+  transitions, so the wide window is over 1.2 at fast (signoff/pending, code-gain-corners).
+
+## Offset of the whole converter (offset bench, 30 seeds, typical, schematic)
+
+- **3-sigma envelope -20.9 mV against 20.** Mean -1.6 mV, sigma 6.4 mV (offset, this commit). The
+  row stands in signoff/pending. Where it comes from, with the kit's mismatch sections and fixed
+  seeds (line-only decks made from benches/blocks/vdl_line.sp, wide window, both offset cells
+  driven from one node, not committed): t(N8) - t(P8) has a sigma of 8.2 ps (16 seeds), 4.5 mV
+  at the 1.82 ps/mV of the VTC in the converter; the VTC alone gives 3.6 mV (vtc_offset). Of the
+  line's part, t(N1) - t(P1), the two offset cells and the first tap buffers, has 7.0 ps (16
+  seeds); with mismatch on the N-side offset cell alone 2.5 ps (8 seeds), and on its starving
+  device alone 2.7 ps (8 seeds). Sensitivities (vdl_line, typical, 5 mV in series with one gate):
+  1.09 ps/mV for the N-side offset cell's starving device, 0.25 for its second inverter's input,
+  0.09 for its buffer, 0.18 and 0.09 for a slow and a fast step cell's starving device, 0.09 for
+  a tap buffer's input. Not fixed yet: the offset cells' starving devices and the step cells are
+  where the next attempt starts.
