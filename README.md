@@ -25,51 +25,49 @@ confirmed on the kit's PSP models.
 
 ## Results
 
-All transistor-level figures are of the schematic (no block is drawn yet). Runs named "this
-commit" are `signoff sim signoff/tadc.toml BENCH --corner C` on this commit's cells; runs named
-"1c1c749" are the same command on the previous line (step-cell load units 0.82u instead of 0.735u,
-same VTC, arbiters and clock generator) or the first CI run on that commit. Model figures come from
-`model/` (Level-1).
+All transistor-level figures are of the schematic (no block is drawn yet), from the clean-clone
+run of `.ci/run` on commit 8f7d64f (`signoff run signoff/tadc.toml`, verdict SIGNOFF OPEN, 81
+minutes on this 8-core machine) unless a row names another run. The cells of 8f7d64f are this
+commit's. Model figures come from `model/` (Level-1).
 
 | row (limit) | figure | status |
 |---|---|---|
-| function_typ: code error at typical (0) | 0 codes (convert, typical, this commit) | met |
-| function: code error, every corner (at most 1) | 0 at typical; 1 at slow, slow_cold, fast and fast_hot, where the code gain is 0.77 to 1.16 of ideal (convert, this commit) | met |
-| codes_wide, order_wide: missing codes, order errors (0) | 0 and 0 at fast (ramp_wide, this commit); 0 and 0 at typical, fast_hot, slow, slow_cold (ramp_wide, 1c1c749) | met where run |
-| dnl_wide (at most 0.6 LSB) | 0.41 LSB at fast (ramp_wide, this commit); 0.058 at typical, 0.229 at fast_hot (ramp_wide, 1c1c749), 0.107 at slow, 0.095 at slow_cold (first CI run, 1c1c749) | met where run |
-| codes_narrow, order_narrow (0) | 0 and 0 at fast (ramp_narrow, this commit); 0 and 0 at the other four corners (ramp_narrow, 1c1c749) | met where run |
-| gain_ratio (2.0 +- 0.15) | 2.00 typical, 1.96 slow, 2.05 fast, 1.98 slow_cold, 1.94 fast_hot (gain, this commit) | met |
-| vtc_inl (at most 3 %, on the extracted VTC) | 0.12 % at typical, 0.28 % at slow (vtc_inl, first CI run; the VTC and its load are unchanged since) | met on the schematic; layout pending |
-| offset, 30 seeds, 3-sigma (at most 20 mV) | mean -1.6 mV, sigma 6.4 mV: the 3-sigma envelope reaches -20.9 mV (offset, typical, this commit) | not met (signoff/pending) |
-| power (at most 1.5 mW) | 0.88 mW (power, typical, 1c1c749) | met |
+| function_typ: code error at typical (0) | 0 codes (convert, typical) | met |
+| function: code error, every corner (at most 1) | 0 at typical; 1 at slow, slow_cold, fast and fast_hot (convert) | met |
+| codes_wide, order_wide: missing codes, order errors (0) | 0 and 0 at all five corners (ramp_wide) | met |
+| dnl_wide (at most 0.6 LSB) | 0.074 (slow), 0.147 (slow_cold), 0.162 (fast_hot), 0.207 (typical), 0.405 (fast) LSB (ramp_wide) | met |
+| codes_narrow, order_narrow (0) | 0 and 0 at all five corners (ramp_narrow) | met |
+| gain_ratio (2.0 +- 0.15) | 1.937 (fast_hot), 1.961 (slow), 1.984 (slow_cold), 2.000 (typical), 2.052 (fast) (gain) | met |
+| vtc_inl (at most 3 %, on the extracted VTC) | 0.110 (fast_hot) to 0.282 (slow) % (vtc_inl) | met on the schematic; layout pending |
+| offset, 30 seeds, 3-sigma (at most 20 mV) | mean -1.6 mV, sigma 6.4 mV: the 3-sigma envelope reaches -20.9 mV (offset, typical) | not met (signoff/pending) |
+| power (at most 1.5 mW) | 0.870 mW (power, typical) | met |
 | sndr (at least 21 dB, model) | model not built | pending |
 | agreement (at most 0.5 LSB, model against slow) | model not built | pending |
-| fast_clock (stretch, 500 MS/s) | 15 of 16 conversions wrong (first CI run, 1c1c749) | missed, printed only |
+| fast_clock (stretch, 500 MS/s) | 15 of 16 conversions wrong (convert_fast, typical) | missed, printed only |
 | encoder_bench, encoder_reset, encoder_route, encoder_setup, encoder_hold | not built | pending |
 
-ramp_wide at fast on 1c1c749 found 14 transitions, each one code high: the bench summed the
-encoder bridges' output voltages into a code, and a code read a hair below its integer failed the
-comparison (doc/failures.md). The bench now rounds each bit; at fast on this commit (signoff sim
-ramp_wide) it finds all 15: no missing code, no order error, DNL 0.41 LSB.
+The planted fault (NARROW on the slow cells' enable, tests/faults/narrow_polarity.patch) made
+function_typ fail in that run, as it should.
 
 Code gain, in codes per volt and as a fraction of ideal (100 wide, 200 narrow); the plan asks 0.75
 to 1.2 at every corner before layout, and the specification measures it as the slope of a line
-through a window's 15 transitions. The gain bench bisects only transitions 4 and 12, its two
-searches taking turns (the input jumps by about 70 mV from one conversion to the next); ramp_wide
-locates all 15 on a slow ramp. At fast the two differ by 9 %, which points to a memory of the
-previous sample in the gain bench's alternating inputs (not yet run down):
+through a window's 15 transitions (ramp_wide, that run; the narrow window's transitions are not
+located by any bench yet). The gain bench bisects only transitions 4 and 12, its two searches
+taking turns (the input jumps by about 70 mV from one conversion to the next); it reads from
+0.4 % higher (slow_cold) to 15 % lower (fast_hot) than ramp_wide, which points to a memory of the
+previous sample under its alternating inputs (not yet run down):
 
-| corner | wide, gain bench | narrow, gain bench | wide, ramp_wide (15 transitions) |
+| corner | wide, ramp_wide (15 transitions) | wide, gain bench | narrow, gain bench |
 |---|---|---|---|
-| slow | 77.5 (0.77) | 152.0 (0.76) | not run on this commit |
-| fast_hot | 98.1 (0.98) | 190.0 (0.95) | not run on this commit |
-| typical | 103.3 (1.03) | 206.6 (1.03) | not run on this commit |
-| slow_cold | 111.3 (1.11) | 220.8 (1.10) | not run on this commit |
-| fast | 115.5 (1.16) | 237.0 (1.19) | 126.1 (1.26): over |
+| slow | 81.9 (0.82) | 77.5 (0.77) | 152.0 (0.76) |
+| slow_cold | 110.9 (1.11) | 111.3 (1.11) | 220.8 (1.10) |
+| typical | 111.7 (1.12) | 103.3 (1.03) | 206.6 (1.03) |
+| fast_hot | 115.6 (1.16) | 98.1 (0.98) | 190.0 (0.95) |
+| fast | 126.1 (1.26): over | 115.5 (1.16) | 237.0 (1.19) |
 
-All from `signoff sim` on this commit (schematic). On 1c1c749, whose tau was 1.14 times longer,
-ramp_wide gave 72.6 (slow), 98.6 (slow_cold), 98.7 (typical) and 101.6 (fast_hot). The five-corner
-check stands open in signoff/pending (code-gain-corners).
+Taken on the 15 transitions the spread is 1.54, inside the 1.6 that the window allows, but fast is
+over 1.2; a tau about 7 % longer would centre the five corners, with little margin at either end.
+The five-corner check stands open in signoff/pending (code-gain-corners).
 
 The bias point of the VTC and its Level-1 five-corner scan: `doc/bias_point.md`, with
 `doc/vtc_enob_vs_vconst.png` (VTC ENOB against VCONST, Level-1 at five corners beside PSP at
@@ -113,13 +111,14 @@ XSPICE bridges) were chosen by an accuracy comparison recorded in doc/failures.m
 | convert_fast | 21 at 2 ns (16 kept) | 1 |
 | vtc_inl | 17 VTC cycles (VTC alone) | 5 |
 
-Wall time: the first CI run of the whole sign-off (commit 1c1c749, 8 cores) took 57 minutes
-(3418 s for `.ci/run`), within CI's 120 but over the plan's 45; its longest runs are ramp_wide's
-(about 25 to 50 min at one corner when the cores are shared). The plan's budget (longest run 20
-min, whole CI 45 min) is not met (signoff/pending, ci-time); the run limits in signoff/tadc.toml
-(ramp_wide 100 min, ramp_narrow 60, gain 45) keep CI inside its 120 minutes. The offset cells'
-load units and their switches, 28 devices a side before, are now four a side (same fingers), which removes 48
-of the line's devices.
+Wall time: the first CI run of the whole sign-off (commit 1c1c749, on CI) took 57 minutes (3418 s
+for `.ci/run`); the clean-clone run of `.ci/run` on commit 8f7d64f on this machine took 81 minutes
+(4847 s, of which the spec checks 4454 s and the planted fault 364 s). Both are within CI's 120
+minutes but over the plan's 45; the longest single runs are ramp_wide's. The plan's budget
+(longest run 20 min, whole CI 45 min) is not met (signoff/pending, ci-time); the run limits in
+signoff/tadc.toml (ramp_wide 100 min, ramp_narrow 60, gain 45) keep CI inside its 120 minutes.
+The offset cells' load units and their switches, 28 devices a side before, are now four a side
+(same fingers), which removes 48 of the line's devices.
 
 ## Layout of the project
 

@@ -239,8 +239,9 @@ with `signoff sim` on the same commit at one corner.
   115.5 codes per volt at fast (transitions 4 and 12 at -34.5 and +34.8 mV), while ramp_wide's 15
   transitions gave 126.1 (4 and 12 at -31.1 and +32.4 mV). Both ends move inwards by the same
   3.4 mV, about 5 % of the 69 mV jump between the gain bench's alternating inputs, which points to
-  a memory of the previous sample; not run down yet. The specification measures code gain on the
-  transitions, so the wide window is over 1.2 at fast (signoff/pending, code-gain-corners).
+  a memory of the previous sample; not run down yet. In the clean-clone CI run of 8f7d64f the two
+  benches differ from 0.4 % (slow_cold) to 15 % (fast_hot). The specification measures code gain on
+  the transitions, so the wide window is over 1.2 at fast (signoff/pending, code-gain-corners).
 
 ## Offset of the whole converter (offset bench, 30 seeds, typical, schematic)
 
@@ -254,5 +255,11 @@ with `signoff sim` on the same commit at one corner.
   device alone 2.7 ps (8 seeds). Sensitivities (vdl_line, typical, 5 mV in series with one gate):
   1.09 ps/mV for the N-side offset cell's starving device, 0.25 for its second inverter's input,
   0.09 for its buffer, 0.18 and 0.09 for a slow and a fast step cell's starving device, 0.09 for
-  a tap buffer's input. Not fixed yet: the offset cells' starving devices and the step cells are
-  where the next attempt starts.
+  a tap buffer's input. With mismatch on the N-side offset cell's input switch XN1 alone (1.5u x
+  0.13u) the sigma is 4.0 ps (8 seeds): as large as the starving device's, though the cell's
+  comment means XN1 to be a cascode that M follows. Likely cause (from the sizes, not yet seen on
+  a waveform): at 45 x the VDB diode the cell draws about 0.45 mA, near what a 1.5u device
+  carries at VGS = VDD, so M falls with X, the starving device leaves saturation before X reaches
+  the trip, and XN1's VT and length set the current; the same would hold in every step cell. Eight-seed sigmas are within about 25 %, so the
+  split is rough. Not fixed yet: a wider XN1 (with the VTC's gain retrimmed for the larger input
+  load and the offset cells re-centred) is the next attempt.
