@@ -28,9 +28,9 @@
 * Offset unit lengths: a unit of the offset cell adds less delay than a step-cell unit. In a
 * step cell a unit also slows the cell's output edge, which slows the next slow cell; the offset
 * cell's buffer stops that, and its slow X lets the second inverter switch near its static trip.
-* The 7 units on in both windows are 2.1 % longer and the 7 wide-only units 4.2 % longer than the
-* step-cell units (0.735u, 0.75u against 0.72u). With them t(N8) - t(P8) at dt = 0 is +0.13 ps
-* (wide) and -0.11 ps (narrow) at typical, tau 17.2 ps and 8.6 ps (benches/blocks/vdl_line.sp,
+* The 7 units on in both windows are 2.0 % longer and the 7 wide-only units 4.1 % longer than the
+* step-cell units (0.75u, 0.765u against 0.735u). With them t(N8) - t(P8) at dt = 0 is -0.18 ps
+* (wide) and -0.20 ps (narrow) at typical, tau 17.6 ps and 8.8 ps (benches/blocks/vdl_line.sp,
 * schematic); offset / tau still moves with the corner (6.9 tau at slow to 7.3 tau at fast and
 * fast_hot, wide, measured with the earlier 0.82u units).
 *

@@ -9,7 +9,7 @@
 * the delay (X from VDD down to the trip of the second inverter), so it adds its full gate
 * capacitance at every corner. A unit that is off floats on its channel side and adds only the
 * series share of its junctions. EN1 = EN2 = VSS: fast cell; EN1 = VDD, EN2 = VSS: one unit on
-* (tau narrow, about 8.6 ps at typical); EN1 = EN2 = VDD: both on (tau wide, about 17 ps at typical).
+* (tau narrow, about 8.8 ps at typical); EN1 = EN2 = VDD: both on (tau wide, about 17.6 ps at typical).
 *
 * Sizes were set by simulation of chains of cells, each line node loaded by the next cell, a tap
 * buffer and wire (benches/blocks/vdl_tau.sp, benches/blocks/vdl_line.sp). The output load is

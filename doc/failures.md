@@ -260,6 +260,6 @@ with `signoff sim` on the same commit at one corner.
   comment means XN1 to be a cascode that M follows. Likely cause (from the sizes, not yet seen on
   a waveform): at 45 x the VDB diode the cell draws about 0.45 mA, near what a 1.5u device
   carries at VGS = VDD, so M falls with X, the starving device leaves saturation before X reaches
-  the trip, and XN1's VT and length set the current; the same would hold in every step cell. Eight-seed sigmas are within about 25 %, so the
-  split is rough. Not fixed yet: a wider XN1 (with the VTC's gain retrimmed for the larger input
+  the trip, and XN1's VT and length set the current; the same would hold in every step cell.
+  Eight-seed sigmas are within about 25 %, so the split is rough. Not fixed yet: a wider XN1 (with the VTC's gain retrimmed for the larger input
   load and the offset cells re-centred) is the next attempt.
