@@ -36,7 +36,7 @@ convert: cosim
 
 signoff: cosim
 	@set -e; for cfg in signoff/*.toml; do \
-	  case $$cfg in *.limits.toml) continue;; esac; \
+	  case $$cfg in *.limits.toml|signoff/scratch_*) continue;; esac; \
 	  echo "== signoff run $$cfg"; signoff run $$cfg; done
 
 kit:

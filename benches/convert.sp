@@ -18,7 +18,7 @@ Vdn vdn_s vcm dc 0
 set num_threads=1
 * solver: reltol 1e-3 (accuracy against CPU time, doc/failures.md); rshunt: 10 Gohm from every node to VSS so that
 * the operating point converges at slow_cold, where unit nodes behind off switches have no DC path
-option reltol=1e-3 rshunt=1e10
+option reltol=1e-3 trtol=1 rshunt=1e10
 save v(d0) v(d1) v(d2) v(d3)
 * schedule: window flag and vd (V) of each conversion; conversions 0-1 also span the encoder reset
 compose sch_nar values 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1

@@ -19,7 +19,7 @@ Vdn vdn_s vcm dc 0
 set num_threads=1
 * solver: reltol 1e-3 (accuracy against CPU time, doc/failures.md); rshunt: 10 Gohm from every node to VSS so that
 * the operating point converges at slow_cold, where unit nodes behind off switches have no DC path
-option reltol=1e-3 rshunt=1e10
+option reltol=1e-3 trtol=1 rshunt=1e10
 save v(t8)
 let lo = -0.040
 let hi = 0.040

@@ -15,7 +15,7 @@ Vdn vdn_s vcm sin(0 {-amp/2} {0.1/tper})
 set num_threads=1
 * solver: reltol 1e-3 (accuracy against CPU time, doc/failures.md); rshunt: 10 Gohm from every node to VSS so that
 * the operating point converges at slow_cold, where unit nodes behind off switches have no DC path
-option reltol=1e-3 rshunt=1e10
+option reltol=1e-3 trtol=1 rshunt=1e10
 save i(VDD)
 tran 5p 171n 0 50p
 meas tran ivdd avg i(VDD) from=9n to=169n

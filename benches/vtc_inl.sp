@@ -93,7 +93,7 @@ XPRB prb vdb 0 0 sg13_lv_nmos w=1u l=0.3u
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 trtol=1
 save v(vdd) v(clkv) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(vconst) v(vdb) i(vdd) i(vprb)
 tran 2p 76n
 echo "# vd_mV dt_ps" > vtc_dt.txt

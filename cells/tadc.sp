@@ -1,8 +1,9 @@
 * tadc: top of the 4-bit windowed time-based error ADC (IHP SG13G2, VDD 1.2 V, 250 MS/s).
 *
-* CLK (bench) -> clkgen -> CLKV (VTC clock, falling edge delayed by D_h) and CLKS (sense-amplifier
-* clock, rising D_s after CLK falls). IBIAS -> Vconst replica -> VCONST; the stack replica in the VTC
-* makes VDB for every starved delay stage (delay line and clkgen). VINP/VINN -> VTC -> OUTP/OUTN ->
+* CLK (bench) -> clkgen -> CLKV (VTC clock, rising two gates after CLK rises, falling once the
+* line's last taps have fired) and CLKS (sense-amplifier clock, rising a fixed setup delay after the
+* first of P15 and N15). IBIAS -> Vconst replica -> VCONST; the stack replica in the VTC
+* makes VDB for every starved delay stage (delay line and clkgen's hold timer). VINP/VINN -> VTC -> OUTP/OUTN ->
 * Vernier line (NARROW halves the step) -> taps P1..P15 / N1..N15 -> 15 arbiters on CLKS ->
 * T1..T15 (thermometer, T_k = 1 when the P edge led at tap k) -> the encoder (rtl/encoder.sv,
 * outside this netlist: it is logic, co-simulated in the benches).
@@ -16,7 +17,7 @@
 
 .subckt tadc CLK VINP VINN VREF IBIAS NARROW T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 + VDD VSS
-XCLK CLK VDB CLKV CLKS VDD VSS clkgen
+XCLK CLK VDB P15 N15 CLKV CLKS VDD VSS clkgen
 XVTC CLKV VINP VINN VREF IBIAS VCONST VDB OUTP OUTN VDD VSS vtc
 XVDL OUTP OUTN NARROW VDB P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15
 + N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 N15 VDD VSS vdl
@@ -37,6 +38,8 @@ XA14 P14 N14 CLKS T14 VDD VSS arbiter
 XA15 P15 N15 CLKS T15 VDD VSS arbiter
 Cw_clkv CLKV VSS 10f   ; estimated wire load: clkgen to the two VTC half-cells, ~50 um
 Cw_clks CLKS VSS 30f   ; estimated wire load: CLKS spine along 15 arbiters, ~150 um
+Cw_p15  P15  VSS 2f    ; estimated wire load: tap 15 to clkgen's detector, ~10 um (equal on both taps)
+Cw_n15  N15  VSS 2f    ; estimated wire load: tap 15 to clkgen's detector, ~10 um
 Cw_vdb  VDB  VSS 20f   ; estimated wire load: VDB along the delay line and to clkgen, ~100 um
 Cw_outp OUTP VSS 1f    ; estimated wire load: VTC output to the first delay cell, ~5 um
 Cw_outn OUTN VSS 1f    ; estimated wire load: VTC output to the first delay cell, ~5 um

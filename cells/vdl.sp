@@ -1,83 +1,73 @@
-* vdl: Vernier delay line (IHP SG13G2, sg13_lv devices, VDD 1.2 V). Level above vdl_cell.
+* vdl: Vernier delay line
 *
 * OUTP -> offset cell (P side) -> 14 slow cells; OUTN -> offset cell (N side) -> 14 fast cells.
 * Tap k (k = 1..15) is taken after the offset cell and k-1 step cells, so at tap k the P edge
 * arrives dt + (8-k)*tau before the N edge: +7 tau at tap 1, 0 at tap 8, -7 tau at tap 15.
 * Information edges rise at every tap; the low phase resets the line behind them.
-*
-* Offset cells (design review R5): the N side carries 14 load units, all on in the wide window
-* and 7 on in the narrow window (14 unit steps = 7 tau wide, 7 unit steps = 7 tau narrow);
-* the P side carries the same 14 units with their switches off, so both sides have the same
-* devices and parasitics and differ only by the switched capacitance.
 * Step cells: P side slow (EN1 = VDD, EN2 = ENW: two units in wide, one in narrow), N side fast
 * (EN1 = EN2 = VSS, both units present and off). ENW = NOT NARROW.
-* Tap buffers: each line node drives the next cell and a buffer of two inverters (vdl_tap), and
-* the buffer drives the tap port and its arbiter input. A NAND-latch arbiter loads its later
-* input less than its earlier one (the later input's source node floats once the other side has
-* won); on bare line nodes that made the steps about 7 ps longer where the P edge comes first than
-* where the N edge does (t(N8) - t(P8) = -22 ps at dt = 0, wide, with cells/arbiter.sp of 2u
-* input devices).
-* Behind the buffers the line sees nearly the same load whatever the arbiters do (steps within
-* +-0.8 ps); at its own tie an arbiter sees equal edges.
-* The last line nodes drive a dummy cell each, so every line node sees one cell input and one
-* buffer input.
 * Wire loads are estimates and stand until extraction: 0.5 fF on each line node (cell to next
 * cell and its buffer, abutted), 1 fF on each tap (buffer to arbiter input, about 5 um of Metal2
 * at 0.2 fF/um).
-*
-* Offset unit lengths: a unit of the offset cell adds less delay than a step-cell unit. In a
-* step cell a unit also slows the cell's output edge, which slows the next slow cell; the offset
-* cell's buffer stops that, and its slow X lets the second inverter switch near its static trip.
-* The 7 units on in both windows are 2.0 % longer and the 7 wide-only units 4.1 % longer than the
-* step-cell units (0.75u, 0.765u against 0.735u). With them t(N8) - t(P8) at dt = 0 is -0.18 ps
-* (wide) and -0.20 ps (narrow) at typical, tau 17.6 ps and 8.8 ps (benches/blocks/vdl_line.sp,
-* schematic); offset / tau still moves with the corner (6.9 tau at slow to 7.3 tau at fast and
-* fast_hot, wide, measured with the earlier 0.82u units).
-*
-* The offset cell is the vdl_cell circuit with 14 load units on X in place of 2, followed by two
-* inverters. Each group of 7 units (with its 7 switches) is one device of 14 fingers, which keeps
-* the simulated device count down; per finger it is the step cell's unit. X of the N-side offset
-* cell falls 5 to 8 times slower than that of the P side, and the second inverter passes that
-* slope on: without the buffer the first step cell on the N side sees a slow input edge and the
-* first step comes out 4 to 8 ps short. Both sides carry the same buffer, so P1 and N1 get the
-* same sharp edge. Its input devices are those of vdl_cell, so the VTC sees one vdl_cell input on
-* each side.
 .include vdl_cell.sp
 
+* offset cells
+* The vdl_cell circuit at twice its width (two input switches, a starving device of two, 28 load
+* units on X), followed by two inverters. The N side has all 28 units on in the wide window and 14
+* in the narrow one; the P side carries the same units with their switches off (design review R5).
+* The doubled cell runs its switches and starving device at the step cell's current density, so
+* the offset follows tau over the corners; a single wider switch at the step cell's current (XS
+* then saturated, the step cells' XS not) put the offset at 5.9 tau at slow_cold and 7.9 tau at
+* fast_hot (wide, benches/blocks/vdl_centre.sp, schematic). Doubling cuts by sqrt(2) the threshold
+* mismatch of XN1 and XS, which set most of the line's delay mismatch at tap 1. It loads the VTC
+* output with two vdl_cell switch gates, not one.
+* The buffer gives P1 and N1 the same sharp edge: X of the N side falls 5 to 8 times slower than
+* on the P side, and passed on, that slope made the first step 4 to 8 ps short. Units are 2.9 %
+* (both windows) and 2.2 % (wide only) longer than the step cell's 0.735u: a step cell's unit also
+* slows its output edge and so the next slow cell, which the buffer stops here.
+* With them t(N8) - t(P8) at dt = 0 is -0.34 ps (wide) and +0.27 ps (narrow) at typical, tau 17.5
+* and 8.8 ps (benches/blocks/vdl_line.sp, schematic). The offset spans 6.99 to 7.46 tau (wide) and
+* 6.94 to 7.20 tau (narrow) over the five corners, highest at fast_hot and slow (vdl_centre).
+* XP1 is a single vdl_cell's, so X resets more slowly here: the low phase reaches N15 about 0.1 ns
+* later than with the cell at its single width.
+
 .subckt vdl_ofs IN OUT ENA ENW VDB VDD VSS
-XP1 X   IN  VDD VDD sg13_lv_pmos w=1.8u l=0.13u        ; as vdl_cell: the VTC output sees one vdl_cell input
-XN1 X   IN  M   VSS sg13_lv_nmos w=1.5u l=0.13u        ; as vdl_cell
-XS  M   VDB VSS VSS sg13_lv_nmos w=45u l=0.3u ng=45    ; as vdl_cell: same current, so 14 unit steps = 7 tau wide
+XP1 X   IN  VDD VDD sg13_lv_pmos w=1.8u l=0.13u        ; as vdl_cell
+XN1A X  IN  M   VSS sg13_lv_nmos w=1.5u l=0.13u        ; two vdl_cell switches: two draws of L, whose mismatch no width averages
+XN1B X  IN  M   VSS sg13_lv_nmos w=1.5u l=0.13u
+XS  M   VDB VSS VSS sg13_lv_nmos w=90u l=0.3u ng=90    ; two vdl_cell starving devices: W*L 27 um2
 XP2 O1  X   VDD VDD sg13_lv_pmos w=3u l=0.13u          ; as vdl_cell
 XN2 O1  X   VSS VSS sg13_lv_nmos w=1.2u l=0.13u        ; as vdl_cell
 XB1P O2 O1  VDD VDD sg13_lv_pmos w=2u l=0.13u          ; buffer: restores the edge of O1 whatever the slope of X
-XB1N O2 O1  VSS VSS sg13_lv_nmos w=1u l=0.13u
+XB1N O2 O1  VSS VSS sg13_lv_nmos w=2u l=0.13u          ; takes the slow rise of O1: wide for its threshold mismatch
 XB2P OUT O2 VDD VDD sg13_lv_pmos w=3u l=0.13u          ; drives tap 1 (arbiter, first step cell, wire) as a vdl_cell output does
 XB2N OUT O2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-XCA  UA  X   UA  VSS sg13_lv_nmos w=4.2u l=0.75u ng=14 ; 7 load units on in both windows (N side), as one device of 7 x 2 fingers
-XWA  UA  ENA VSS VSS sg13_lv_nmos w=10.5u l=0.13u ng=14 ; their switch, 7 unit switches as one device
-XCB  UB  X   UB  VSS sg13_lv_nmos w=4.2u l=0.765u ng=14 ; 7 load units on in the wide window only (N side)
-XWB  UB  ENW VSS VSS sg13_lv_nmos w=10.5u l=0.13u ng=14 ; their switch
+XCA  UA  X   UA  VSS sg13_lv_nmos w=8.4u l=0.756u ng=28 ; 14 load units on in both windows (N side), as one device of 14 x 2 fingers
+XWA  UA  ENA VSS VSS sg13_lv_nmos w=21u l=0.13u ng=28  ; their switch, 14 unit switches as one device
+XCB  UB  X   UB  VSS sg13_lv_nmos w=8.4u l=0.751u ng=28 ; 14 load units on in the wide window only (N side)
+XWB  UB  ENW VSS VSS sg13_lv_nmos w=21u l=0.13u ng=28  ; their switch
 .ends vdl_ofs
 
-* Tap buffer: small first inverter (light, fixed load on the line node; W*L kept for matching, as
-* its delay mismatch adds to the offset of its own arbiter only), second inverter sized for an
-* arbiter input plus wire.
+* tap buffer
+* Keeps the arbiter's load off the line: a NAND-latch arbiter loads its later input less than its
+* earlier one, which on bare line nodes made the steps about 7 ps longer where the P edge leads.
+* The first inverter's NMOS carries the information edge, so it takes the larger share of the
+* input area for its threshold mismatch.
 .subckt vdl_tap IN OUT VDD VSS
-XT1P M   IN VDD VDD sg13_lv_pmos w=1u l=0.13u     ; first inverter: about 2 fF on the line node
-XT1N M   IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XT1P M   IN VDD VDD sg13_lv_pmos w=0.5u l=0.13u    ; reset edge only
+XT1N M   IN VSS VSS sg13_lv_nmos w=1u l=0.13u      ; input area of a 0.5u/1u pair, half its delay mismatch
 XT2P OUT M  VDD VDD sg13_lv_pmos w=1.5u l=0.13u   ; drives the arbiter input (its rising edge is the information edge)
 XT2N OUT M  VSS VSS sg13_lv_nmos w=0.75u l=0.13u
 .ends vdl_tap
 
 .subckt vdl OUTP OUTN NARROW VDB P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15
 + N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 N15 VDD VSS
-* ENW = NOT NARROW: static, drives 14 step-cell switches and 7 offset-cell switches
+* ENW = NOT NARROW: static, drives 14 step-cell switches and 14 offset-cell unit switches
 XNWP ENW NARROW VDD VDD sg13_lv_pmos w=0.5u l=0.13u   ; static enable: small devices suffice
 XNWN ENW NARROW VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * offset cells
-XOP OUTP LP1 VSS VSS VDB VDD VSS vdl_ofs   ; P side: 14 units, all switches off
-XON OUTN LN1 VDD ENW VDB VDD VSS vdl_ofs   ; N side: 7 units always on, 7 in the wide window: +7 tau
+XOP OUTP LP1 VSS VSS VDB VDD VSS vdl_ofs   ; P side: 28 units, all switches off
+XON OUTN LN1 VDD ENW VDB VDD VSS vdl_ofs   ; N side: 14 units always on, 14 more in the wide window: +7 tau
 * step cells: line node k+1 after step cell k
 XSP1  LP1  LP2  VDD ENW VDB VDD VSS vdl_cell   ; slow
 XSP2  LP2  LP3  VDD ENW VDB VDD VSS vdl_cell   ; slow
@@ -107,7 +97,7 @@ XSN11 LN11 LN12 VSS VSS VDB VDD VSS vdl_cell   ; fast
 XSN12 LN12 LN13 VSS VSS VDB VDD VSS vdl_cell   ; fast
 XSN13 LN13 LN14 VSS VSS VDB VDD VSS vdl_cell   ; fast
 XSN14 LN14 LN15 VSS VSS VDB VDD VSS vdl_cell   ; fast
-* dummy loads on the last line nodes: one cell input each, as every other line node sees
+* dummy loads: every line node sees one cell input and one buffer input
 XDP LP15 PD VDD ENW VDB VDD VSS vdl_cell   ; dummy, slow like the P cells
 XDN LN15 ND VSS VSS VDB VDD VSS vdl_cell   ; dummy, fast like the N cells
 * tap buffers

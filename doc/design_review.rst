@@ -102,3 +102,178 @@ each finding with the fix as built and the run that covers it. Figures quoted he
        stands open in signoff/pending (code-gain-corners). The first cut's 'centred low'
        reading came mostly from the gain bench's early read of the arbiter outputs
        (doc/failures.md).
+
+Review of the first circuit
+---------------------------
+
+The landed schematic of the first circuit was read device by device and simulated outside CI at
+the five corners; the findings and the repairs as built are below. Figures name their run and are
+of the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix as built
+     - covered by
+   * - S1
+     - Memory: the stack's inner nodes A and S hold 3.8 to 5.8 % of an input step at the next
+       CLKV rise; a -120 mV to 0 step reads 6 instead of 8 at fast_hot.
+     - critical
+     - ``cells/vtc.sp``: NMOS resets on S (2u) and A (0.3u) on CLKVB during precharge; the stack
+       is clocked from CLKVD, one gate later, so the resets are off before the clock device
+       conducts. The VTC alone moves its 7-to-8 transition by at most 0.012 mV between previous
+       samples of +120 and -120 mV (vtc_memory, five corners).
+     - Project row ``memory`` (memory bench, five corners); the gain bench against the ramp's
+       transitions in README.
+   * - S2
+     - Code gain follows the supply: 1.2 to 1.08 V lowers G by 22 % and raises tau by 11 %; 0.82
+       (slow) to 1.26 (fast) over the corners.
+     - critical
+     - Half of the VDB mirror's input is now a copy of IBIAS, half a copy of the stack, and G is
+       retrimmed. Not closed: the step cell's input switch sets part of its current, so tau does
+       not follow the VDB current alone and the code gain still falls at low supply
+       (doc/failures.md). The step cell is the next change.
+     - Project rows ``code_gain_wide``, ``code_gain_narrow`` (0.8 to 1.2, five corners) and
+       their ``_typ`` rows (0.95 to 1.05); the code gain against VDD and VREF from
+       ``benches/blocks/vtc_codegain.sp`` in the datasheet notes.
+   * - S3
+     - Code gain follows the input common mode (G 1.74 / 2.04 / 2.37 ps/mV at VREF +20 / 0 / -20 mV).
+     - major
+     - Not changed in the circuit; the range is stated from the vtc_codegain proxy (0.845 at
+       +20 mV, 1.130 at -20 mV, wide, typical).
+     - ``benches/blocks/vtc_codegain.sp`` (outside CI), for the datasheet.
+   * - S4
+     - Offset 3-sigma envelope 20.9 mV; the line's offset cells carry most of the line's 8.2 ps.
+     - major
+     - ``cells/vdl.sp``: the offset cell is the step cell at twice its width, the tap buffer's
+       NMOS carries the larger share of its input area; line sigma at tap 8 5.25 ps (was 6.12,
+       vdl_mm, 30 samples). The step cells now set most of it.
+     - Locked row ``offset`` (30 seeds, typical).
+   * - S5
+     - Timing at slow: CLKS tracks the line badly (P15 64 ps after CLKS at -120 mV); arbiter 15's
+       latch not at rest before the next conversion (-97 ps at slow_cold).
+     - major
+     - ``cells/clkgen.sp``: CLKS rises a setup delay after the first of P15 and N15;
+       ``cells/arbiter.sp``: restoring PMOS 1u (0.3u). See K1 and K2 below for what the
+       review of that scheme found.
+     - Project rows ``tie_margin``, ``rest_margin``, ``settle_margin``, ``timing_decisions``
+       (timing bench, five corners).
+   * - S6
+     - A 55 % clock at slow leaves CLKV low 0.43 ns; X starts below VDD.
+     - major
+     - CLKV falls once the last taps have fired, timed from the CLK rise through the line, not
+       from the CLK fall.
+     - The ``_duty`` rows: timing bench at slow and slow_cold with 45 and 55 % duty and 300 ps
+       edges.
+   * - S7
+     - Block benches ran at trtol 7: the tap-15 split moved 19 ps.
+     - major
+     - ``option trtol=1`` in every bench that measures time; the VTC's trim and the offset
+       cells' centring were redone at trtol 1.
+     - Every deck in ``benches/`` and ``benches/blocks/``.
+   * - S8
+     - The technique is not confirmed on PSP: node S never settles during the ramp.
+     - major
+     - ``model/dynamic.py``: Level-1 with the charge of S (backward Euler on S and X), which
+       reproduces the quasi-static delay as C_S goes to zero and the input device alone as C_S
+       grows. The PSP sweeps at five corners and three Vconst-device sizes are not run yet.
+     - signoff/pending (``technique-psp``).
+   * - S9
+     - CI time 57 to 81 minutes before stages 2 and 3.
+     - major
+     - Not yet reduced; each landing records the wall time.
+     - signoff/pending (``ci-time``); README.
+
+Review of the plan for stages 2 and 3
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix as built
+     - covered by
+   * - T1
+     - With CLKS taken from the CLK fall no D_s meets both 45 and 55 % duty at slow.
+     - major
+     - CLKS and the fall of CLKV follow the line's last taps, which are timed from the CLK rise.
+     - The ``_duty`` timing rows at slow and slow_cold.
+   * - T2
+     - The linearity peak's d0 does not fit the timing at slow.
+     - major
+     - The bias stays on the plateau side (d0 0.56 ns at typical, vtc_inl); the largest d0 that
+       the timing allows per corner follows from the tie margin of the timing bench. The plot
+       that draws it waits for the PSP sweeps (S8).
+     - signoff/pending (``technique-psp``).
+   * - T3
+     - CI would take about 100 minutes with stages 2 and 3 at today's CPU per conversion.
+     - major
+     - Not yet reduced (S9).
+     - README (wall time); signoff/pending (``ci-time``).
+   * - T4
+     - A one-LSB bisection after a code read misplaces the tail samples of the offset row.
+     - major
+     - The offset bench bisects -40 to +40 mV (four LSB each side) in eight steps with the
+       both-ends guard, so no tail sample within 6 sigma falls outside its bracket; a sample
+       that does writes no record and fails the row. It does not widen within the transient.
+     - Locked row ``offset``.
+   * - T5
+     - The encoder flow's input delay from one 50 % duty case is 0.2 ns optimistic.
+     - minor
+     - The settle rows hold T settled 300 ps before the encoder's edge at every corner and duty,
+       so 3.70 ns is the bound for the flow.
+     - ``settle_margin`` rows; the flow itself is not built yet (signoff/pending).
+
+Review of the self-timed clock scheme
+-------------------------------------
+
+The clock scheme of S5 and S6 changes the plan's architecture (section 4), so it was reviewed the
+same way: a reviewer with no part in it read the specification, the plan and the changed
+netlists and worked cases by hand, with the timing bench's records; nothing was simulated for the
+review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix as built
+     - covered by
+   * - K1
+     - At slow a conversion that misses its DONE is never ended: DONEB needs ARM and CLKV, ARM
+       needs both last taps low, the taps fall only after a precharge, and the hold timer,
+       started at the CLK fall (about 1.9 ns at slow), outlasts a 55 % clock's low time. An
+       input that brings tap 15 about 0.5 ns earlier than in the conversion before (the input
+       common mode 0.15 to 0.2 V low for one conversion) can stop the converter.
+     - major
+     - Not fixed. A timer from the CLKV rise was tried: at slow it must outlast the latest DONE
+       (about 3.1 ns) and still release before the next CLK rise, which left about 0.15 ns
+       against a 0.44 ns spread between slow and slow_cold (doc/failures.md). Next: force one
+       precharge at the CLK rise when FIRED is low and a last tap is high.
+     - signoff/pending (``clock-recovery``).
+   * - K2
+     - The setup delay from the first tap 15 to CLKS is 173 ps at fast and 357 ps at slow: T
+       settles 295.5 ps before the encoder's edge at slow (row 300 ps), and an input common mode
+       10 mV below VREF costs about 20 ps more.
+     - major
+     - Not fixed. A wider detector with a larger rppd was tried: the RC is only 45 to 60 ps of
+       the delay, the gates after it set the rest (clkgen_t), and the wider detector lost
+       conversions at slow. The gates after the RC must be rebuilt.
+     - Rows ``settle_margin`` and ``settle_margin_duty`` (signoff/pending).
+   * - K3
+     - The changed timing is not fully covered: no row on the earliest loss (printed as
+       hold_margin_ps), and the timing bench has no narrow-window, overrange, off-VREF common
+       mode or missed-DONE case; the 300 ps edges were not run.
+     - minor
+     - The duty rows now run with 300 ps edges at slow and slow_cold; hold_margin_ps is printed
+       (363 ps at fast to 808 ps at slow, timing bench). The other cases are not added yet.
+     - Timing bench; signoff/pending (``clock-recovery``, ``clock-duty-fast``).

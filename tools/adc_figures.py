@@ -9,8 +9,11 @@ garbled record, or a missing count makes this script exit non-zero.
   codes    samples.txt      vd_V code               -> missing_codes, order_errors, unknown_codes
   ramp     the same, and
            transitions.txt  k vd_V                  -> dnl_peak_lsb, gain_codes_per_v, lsb_mv
-  gain     transitions.txt  narrow k vd_V           -> ratio, gain_wide, gain_narrow (codes per volt)
+  gain     transitions.txt  narrow k vd_V           -> ratio, gain_wide, gain_narrow (codes per volt),
+                                                       code_gain_wide, code_gain_narrow (of ideal)
   offset   transitions.txt  k vd_V (k = 8)          -> midscale_mv
+  memory   splits.txt       prev_V vd_V split_s     -> shift_lsb, split_gain_ps_per_mv,
+                                                       transition_after_pos_mv, transition_after_neg_mv
   fast     samples.txt      narrow vd_V code        -> code_errors (conversions whose code is wrong)
 
 Conventions: code 8 starts at vd = 0; code c spans [(c - 8), (c - 7)) LSB; LSB 10 mV wide, 5 mV
@@ -141,6 +144,9 @@ def gain_figures(transitions):
     if out["gain_wide"] <= 0:
         raise RecordError("wide-window code gain is not positive")
     out["ratio"] = out["gain_narrow"] / out["gain_wide"]
+    # code gain as a fraction of ideal: one code per LSB of the window
+    out["code_gain_wide"] = out["gain_wide"] * LSB_WIDE
+    out["code_gain_narrow"] = out["gain_narrow"] * LSB_NARROW
     return out
 
 
@@ -149,6 +155,28 @@ def offset_figures(transitions):
     if 8 not in t:
         raise RecordError("no 7-to-8 transition")
     return {"midscale_mv": t[8] * 1e3}
+
+
+def zero_crossing(points):
+    """Input at which the split crosses zero, on the line through two (vd, split) points."""
+    (v1, s1), (v2, s2) = sorted(points)
+    if v2 <= v1 or s2 <= s1:
+        raise RecordError(f"split does not rise with the input: {points}")
+    return v1 - s1 * (v2 - v1) / (s2 - s1), (s2 - s1) / (v2 - v1)
+
+
+def memory_figures(splits):
+    """Shift of the 7-to-8 transition between a previous sample above and one below mid-scale."""
+    by = {}
+    for prev, vd, split in splits:
+        by.setdefault(prev > 0, []).append((vd, split))
+    if sorted(by) != [False, True] or any(len(p) != 2 for p in by.values()):
+        raise RecordError("need two test conversions after a positive and two after a negative sample")
+    (pos, gain_pos), (neg, gain_neg) = zero_crossing(by[True]), zero_crossing(by[False])
+    return {"shift_lsb": abs(pos - neg) / LSB_WIDE,
+            "split_gain_ps_per_mv": (gain_pos + gain_neg) / 2 * 1e9,
+            "transition_after_pos_mv": pos * 1e3,
+            "transition_after_neg_mv": neg * 1e3}
 
 
 def run(kind, folder):
@@ -171,12 +199,14 @@ def run(kind, folder):
         return gain_figures(read_records(p("transitions.txt"), 3))
     if kind == "offset":
         return offset_figures(read_records(p("transitions.txt"), 2))
+    if kind == "memory":
+        return memory_figures(read_records(p("splits.txt"), 3))
     raise RecordError(f"unknown kind {kind}")
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("kind", choices=["convert", "fast", "codes", "ramp", "gain", "offset"])
+    ap.add_argument("kind", choices=["convert", "fast", "codes", "ramp", "gain", "offset", "memory"])
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = ap.parse_args(argv)
     try:

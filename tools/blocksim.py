@@ -7,7 +7,8 @@ parameters in front of it, copies the kit's .spiceinit (the OSDI models) into th
 ngspice there (one thread: the deck sets num_threads). It is for characterisation runs (make
 targets); the sign-off itself runs the converter's benches through `signoff`.
 
-Usage: blocksim.py CORNER DECK [--out DIR]
+Usage: blocksim.py CORNER DECK [--out DIR] [--param NAME=VALUE ...]
+A --param line goes after the deck's own lines, and the last definition of a parameter wins.
 Exits non-zero if ngspice fails or reports an error.
 """
 import argparse
@@ -27,8 +28,9 @@ def header(corner):
                       f".param vdd={corner['vdd']} vref={corner['vref']}", ""])
 
 
-def localised(deck, head):
-    """The deck with the corner header after its title line and its relative includes made absolute."""
+def localised(deck, head, params=()):
+    """The deck with the corner header after its title line, its relative includes made absolute and
+    each NAME=VALUE of params as a .param line before its .end."""
     base = os.path.dirname(deck)
     with open(deck) as fh:
         lines = fh.read().splitlines()
@@ -38,6 +40,10 @@ def localised(deck, head):
         if parts and parts[0].lower() in (".include", ".inc") and len(parts) == 2 and not os.path.isabs(parts[1]):
             line = f"{parts[0]} {os.path.normpath(os.path.join(base, parts[1]))}"
         out.append(line)
+    if params:
+        ends = [i for i, line in enumerate(out) if line.strip().lower() == ".end"]
+        at = ends[-1] if ends else len(out)
+        out[at:at] = [f".param {p}" for p in params]
     return "\n".join(out) + "\n"
 
 
@@ -46,7 +52,12 @@ def main(argv=None):
     ap.add_argument("corner")
     ap.add_argument("deck")
     ap.add_argument("--out", default=None)
+    ap.add_argument("--param", action="append", default=[], metavar="NAME=VALUE")
     args = ap.parse_args(argv)
+    for p in args.param:
+        if "=" not in p or not p.split("=", 1)[0].isidentifier():
+            print(f"blocksim: --param takes NAME=VALUE, got {p}", file=sys.stderr)
+            return 2
     corners = {c["name"]: c for c in kc.load_corners()}
     if args.corner not in corners:
         print(f"blocksim: unknown corner {args.corner} (have {', '.join(corners)})", file=sys.stderr)
@@ -59,7 +70,7 @@ def main(argv=None):
     out = os.path.abspath(args.out or os.path.join(ROOT, "build", "blocks", f"{name}.{args.corner}"))
     os.makedirs(out, exist_ok=True)
     with open(os.path.join(out, "run.sp"), "w") as fh:
-        fh.write(localised(deck, header(corners[args.corner])))
+        fh.write(localised(deck, header(corners[args.corner]), args.param))
     spiceinit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
     with open(spiceinit) as src, open(os.path.join(out, ".spiceinit"), "w") as dst:
         dst.write(src.read())

@@ -1,5 +1,6 @@
 arb_split: 15 arbiters on one clkgen: splits between rising taps, tie, hold, setup, resolve time, power
-* Cycles n = 0..4: CLK rises at 0.5 + 4n ns (50 %); CLKS rises about 3.3 + 4n ns at typical.
+* Cycles n = 0..4: CLK rises at 0.5 + 4n ns (50 %); CLKS rises the clkgen's setup delay (0.2 to 0.4 ns)
+* after its last-tap source, which rises at 3.4 + 4n ns.
 * A split is s = t_A - t_B at the sources (the taps repeat it); T = 1 means A won.
 * Arbiters 1-8 (split): s = -|s| in even cycles, +|s| in odd ones; taps rise 1.2 ns after CLK rises
 * and fall 3.95 ns into each cycle (after CLKS at every corner). Read in cycles 1 (+|s|) and 2 (-|s|).
@@ -21,7 +22,8 @@ VDDA vdda 0 {vdd}
 VDDC vddc 0 {vdd}
 VCLK clksrc 0 pulse(0 {vdd} 0.475n 50p 50p 1.95n 4n)
 RCLK clksrc clk 50
-* the VTC (inputs at VREF, IBIAS 20 uA) makes VDB for the clkgen and loads CLKV; a delay cell on each output
+* the VTC (inputs at VREF, IBIAS 20 uA) makes VDB for the clkgen's hold timer and loads CLKV; a
+* delay cell on each output
 VREF vref 0 {vref}
 RINP vref vinp 100
 RINN vref vinn 100
@@ -34,7 +36,14 @@ Cw_outp outp 0 1f ; estimated wire load
 Cw_outn outn 0 1f ; estimated wire load
 Cw_vdb  vdb  0 20f ; estimated wire load
 Cw_clkv clkv 0 10f ; estimated wire load
-XCG clk vdb clkv clks vddc 0 clkgen
+* last taps for the clkgen: one tap-like buffer rising 2.9 ns after each CLK rise (CLKS follows
+* it by the clkgen's setup delay) and falling 1.5 ns later
+VLT  ltsrc 0 pulse(0 {vdd} 3.375n 50p 50p 1.5n 4n)
+XLT1 ltm ltsrc vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok=0
+XLT2 ltm ltsrc 0 0 sg13_lv_nmos w=0.5u l=0.13u mm_ok=0
+XLT3 lt ltm vdd vdd sg13_lv_pmos w=1.5u l=0.13u mm_ok=0
+XLT4 lt ltm 0 0 sg13_lv_nmos w=0.75u l=0.13u mm_ok=0
+XCG clk vdb lt lt clkv clks vddc 0 clkgen
 Cw_clks clks 0 30f ; estimated wire load
 
 * tap: an inverter as the delay cell's output stage (10-90 % rise about 60 ps, as a delay cell's tap),

@@ -1,21 +1,23 @@
-clkgen_t: clock generator with its loads: the VTC on CLKV (its VDB feeds the clkgen), 15 arbiters on CLKS
-* CLK from a pulse source behind 50 ohm with 50 ps edges, 250 MHz, 50 % duty. VINP = VINN = VREF,
-* IBIAS 20 uA; each VTC output drives a delay cell. The arbiters' A inputs rise at 1.2 ns after CLK
-* (one driver for all), B stays low, so each one decides T = 1 every cycle.
-* Figures from the third cycle (CLK rises at 8.5 ns, falls at 10.5 ns): D_h = CLK fall to CLKV fall,
-* D_s = CLK fall to CLKS rise (50 % points), edge times, the clkgen's own supply power, and the two
-* timing figures of architecture section 4 that the clkgen sets: D_h - D_s and T/2 - D_h.
+clkgen_t: clock generator with its loads, last taps from sources
+* The VTC loads CLKV (inputs at VREF); 15 arbiters load CLKS, their A inputs rising 1.2 ns after CLK.
+* P15 and N15 come from sources through tap-like inverters: they rise tap_ns after each CLK rise
+* (P15 split_ps earlier) and stay high 3 ns, into the next cycle, as the slow line's last taps do.
+* Figures from the third cycle: CLKV rise delay, the setup that CLKS gives the later last tap,
+* CLKV's fall after CLKS's rise, edges, and the clkgen's own supply power.
 .include ../../cells/clkgen.sp
 .include ../../cells/arbiter.sp
 .include ../../cells/vtc.sp
 .include ../../cells/vdl_cell.sp
+.param clk_duty=0.5 clk_edge=50p tap_ns=2.5 split_ps=0
 
 VDD  vdd  0 {vdd}
 VDDC vddc 0 {vdd}
+
 * clock source
-VCLK clksrc 0 pulse(0 {vdd} 0.475n 50p 50p 1.95n 4n)
+VCLK clksrc 0 pulse(0 {vdd} {0.5n-clk_edge/2} {clk_edge} {clk_edge} {4n*clk_duty-clk_edge} 4n)
 RCLK clksrc clk 50
-* VTC: inputs at VREF behind 100 ohm, bias current 20 uA (10 Meg source impedance)
+
+* VTC on CLKV, one delay cell on each output
 VREF vref 0 {vref}
 RINP vref vinp 100
 RINN vref vinn 100
@@ -29,9 +31,24 @@ Cw_outn outn 0 1f ; estimated wire load
 Cw_vdb  vdb  0 20f ; estimated wire load
 Cw_clkv clkv 0 10f ; estimated wire load
 
-XCG clk vdb clkv clks vddc 0 clkgen
+XCG clk vdb p15 n15 clkv clks vddc 0 clkgen
 
-* CLKS load: 15 arbiters and the CLKS wire
+* last taps: 50 ps source edges into two inverters, as the line's tap buffers
+VSP sp 0 pulse(0 {vdd} {0.5n+tap_ns*1n-25p-split_ps*1p} 50p 50p {3n+split_ps*1p} 4n)
+VSN sn 0 pulse(0 {vdd} {0.5n+tap_ns*1n-25p} 50p 50p 3n 4n)
+XP1P pm sp vdd vdd sg13_lv_pmos w=1u l=0.13u
+XP1N pm sp 0 0 sg13_lv_nmos w=0.5u l=0.13u
+XP2P p15 pm vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+XP2N p15 pm 0 0 sg13_lv_nmos w=0.75u l=0.13u
+XN1P nm sn vdd vdd sg13_lv_pmos w=1u l=0.13u
+XN1N nm sn 0 0 sg13_lv_nmos w=0.5u l=0.13u
+XN2P n15 nm vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+XN2N n15 nm 0 0 sg13_lv_nmos w=0.75u l=0.13u
+Cw_p15 p15 0 1f ; estimated wire load
+Cw_n15 n15 0 1f ; estimated wire load
+XA15 p15 n15 clks t15 vdd 0 arbiter
+
+* CLKS load: 14 more arbiters and the CLKS wire
 VA   asrc 0 pulse(0 {vdd} 1.2n 50p 50p 2n 4n)
 XAI1 an asrc vdd vdd sg13_lv_pmos w=2u l=0.13u
 XAI2 an asrc 0 0 sg13_lv_nmos w=1u l=0.13u
@@ -52,82 +69,81 @@ XA11 a 0 clks t11 vdd 0 arbiter
 XA12 a 0 clks t12 vdd 0 arbiter
 XA13 a 0 clks t13 vdd 0 arbiter
 XA14 a 0 clks t14 vdd 0 arbiter
-XA15 a 0 clks t15 vdd 0 arbiter
 Cw_t1 t1 0 3f ; estimated wire load
+Cw_t15 t15 0 3f ; estimated wire load
 * defined start of the arbiters' output latches
 .ic v(t1)=0 v(t2)=0 v(t3)=0 v(t4)=0 v(t5)=0 v(t6)=0 v(t7)=0 v(t8)=0 v(t9)=0 v(t10)=0 v(t11)=0
 + v(t12)=0 v(t13)=0 v(t14)=0 v(t15)=0
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
-save v(vdd) v(clk) v(clkv) v(clks) v(vdb) v(outp) i(vddc)
-tran 2p 12.6n
-* control vectors are named m_* so that none hides a node voltage; meas prints go to /dev/null,
-* the figures are the echo lines
+option trtol=1 method=gear reltol=1e-4
+save v(vdd) v(clk) v(clkv) v(clks) v(p15) v(n15) v(t15) i(vddc)
+tran 2p 13.2n
+* control vectors are named m_* so that none hides a node voltage
 let m_bad = 0
 meas tran m_vsup avg v(vdd) from=0.1n to=0.2n > /dev/null
 let m_vh = m_vsup/2
 let m_vlo = 0.1*m_vsup
 let m_vhi = 0.9*m_vsup
+
+* edges of the third cycle
 let m_ckr = -1
-let m_ckf = -1
 let m_vr = -1
 let m_vf = -1
 let m_sr = -1
 let m_sf = -1
-let m_of = -1
-meas tran m_ckr when v(clk)=m_vh rise=3 > /dev/null
-meas tran m_ckf when v(clk)=m_vh fall=3 > /dev/null
-meas tran m_vr when v(clkv)=m_vh rise=3 > /dev/null
-meas tran m_vf when v(clkv)=m_vh fall=3 > /dev/null
-meas tran m_sr when v(clks)=m_vh rise=3 > /dev/null
-meas tran m_sf when v(clks)=m_vh fall=3 > /dev/null
-meas tran m_of when v(outp)=m_vh fall=3 > /dev/null
-if m_ckr lt 0 or m_ckf lt 0 or m_vr lt 0 or m_vf lt 0 or m_sr lt 0 or m_sf lt 0 or m_of lt 0
+let m_pr = -1
+let m_nr = -1
+meas tran m_ckr when v(clk)=m_vh rise=1 from=8.3n to=8.7n > /dev/null
+meas tran m_vr when v(clkv)=m_vh rise=1 from=8.5n to=12.5n > /dev/null
+meas tran m_vf when v(clkv)=m_vh fall=1 from=8.5n to=12.5n > /dev/null
+meas tran m_sr when v(clks)=m_vh rise=1 from=8.5n to=12.5n > /dev/null
+meas tran m_sf when v(clks)=m_vh fall=1 from=12.5n to=13.2n > /dev/null
+meas tran m_pr when v(p15)=m_vh rise=1 from=8.5n to=12.5n > /dev/null
+meas tran m_nr when v(n15)=m_vh rise=1 from=8.5n to=12.5n > /dev/null
+if m_ckr lt 0 or m_vr lt 0 or m_vf lt 0 or m_sr lt 0 or m_sf lt 0 or m_pr lt 0 or m_nr lt 0
   let m_bad = m_bad + 1
 end
-let d_h_ns = (m_vf - m_ckf)*1e9
-let d_s_ns = (m_sr - m_ckf)*1e9
-let dh_minus_ds_ns = d_h_ns - d_s_ns
-let half_period_minus_dh_ns = 2 - d_h_ns
+let m_later = m_pr
+if m_nr gt m_later
+  let m_later = m_nr
+end
 let clkv_rise_delay_ps = (m_vr - m_ckr)*1e12
-let clks_fall_delay_ps = (m_sf - m_ckr)*1e12
-let clkv_fall_to_outp_fall_ps = (m_of - m_vf)*1e12
+let setup_ps = (m_sr - m_later)*1e12
+let clkv_fall_after_clks_ps = (m_vf - m_sr)*1e12
+let clks_delay_ns = (m_sr - m_ckr)*1e9
+let clkv_low_ns = (m_ckr + 4n - m_vf)*1e9
+let clks_fall_delay_ps = (m_sf - (m_ckr + 4n))*1e12
+
+* edge times (10-90 %)
 let m_t1 = -1
 let m_t2 = -1
 let m_t3 = -1
-let m_t4 = -1
-meas tran m_t1 trig v(clkv) val=m_vlo rise=3 targ v(clkv) val=m_vhi rise=3 > /dev/null
-meas tran m_t2 trig v(clkv) val=m_vhi fall=3 targ v(clkv) val=m_vlo fall=3 > /dev/null
-meas tran m_t3 trig v(clks) val=m_vlo rise=3 targ v(clks) val=m_vhi rise=3 > /dev/null
-meas tran m_t4 trig v(clks) val=m_vhi fall=3 targ v(clks) val=m_vlo fall=3 > /dev/null
-if m_t1 lt 0 or m_t2 lt 0 or m_t3 lt 0 or m_t4 lt 0
+meas tran m_t1 trig v(clkv) val=m_vlo rise=1 from=8.5n targ v(clkv) val=m_vhi rise=1 from=8.5n > /dev/null
+meas tran m_t2 trig v(clkv) val=m_vhi fall=1 from=8.5n targ v(clkv) val=m_vlo fall=1 from=8.5n > /dev/null
+meas tran m_t3 trig v(clks) val=m_vlo rise=1 from=8.5n targ v(clks) val=m_vhi rise=1 from=8.5n > /dev/null
+if m_t1 lt 0 or m_t2 lt 0 or m_t3 lt 0
   let m_bad = m_bad + 1
 end
 let clkv_rise_ps = m_t1*1e12
 let clkv_fall_ps = m_t2*1e12
 let clks_rise_ps = m_t3*1e12
-let clks_fall_ps = m_t4*1e12
+
+* power of the clkgen's own supply over one cycle
 let m_i = 0
 meas tran m_i avg i(vddc) from=8.5n to=12.5n > /dev/null
-let m_vdb = -1
-meas tran m_vdb avg v(vdb) from=8.5n to=12.5n > /dev/null
-let vdb_v = m_vdb
 let power_uw = -m_i*m_vsup*1e6
-echo "d_h_ns = $&d_h_ns"
-echo "d_s_ns = $&d_s_ns"
-echo "dh_minus_ds_ns = $&dh_minus_ds_ns"
-echo "half_period_minus_dh_ns = $&half_period_minus_dh_ns"
 echo "clkv_rise_delay_ps = $&clkv_rise_delay_ps"
+echo "setup_ps = $&setup_ps"
+echo "clkv_fall_after_clks_ps = $&clkv_fall_after_clks_ps"
+echo "clks_delay_ns = $&clks_delay_ns"
+echo "clkv_low_ns = $&clkv_low_ns"
 echo "clks_fall_delay_ps = $&clks_fall_delay_ps"
-echo "clkv_fall_to_outp_fall_ps = $&clkv_fall_to_outp_fall_ps"
 echo "clkv_rise_ps = $&clkv_rise_ps"
 echo "clkv_fall_ps = $&clkv_fall_ps"
 echo "clks_rise_ps = $&clks_rise_ps"
-echo "clks_fall_ps = $&clks_fall_ps"
 echo "power_uw = $&power_uw"
-echo "vdb_v = $&vdb_v"
 echo "failed_measures = $&m_bad"
 .endc
 .end

@@ -66,7 +66,8 @@ X2 ck vdd vdd o2 vdb vd2 vdd 0 vdl_tau_chain
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* trtol 1: without XSPICE devices ngspice runs at trtol 7, which moved tap splits by up to 19 ps
+option method=gear reltol=1e-4 trtol=1
 save v(vdd) v(vdb) v(x0.t0) v(x1.t0) v(x2.t0) v(o0) v(o1) v(o2) i(VD0) i(VD1) i(VD2)
 tran 2p 12.4n
 let hv = v(vdd)[0]/2

@@ -50,7 +50,7 @@ Cw_vdb vdb 0 20f        ; estimated wire load: VDB along the line and to clkgen,
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 trtol=1
 save v(vdd) v(clkv) v(outp) v(outn)
 tran 2p 24n
 let half = 0.5*v(vdd)[0]

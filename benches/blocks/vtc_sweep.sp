@@ -115,7 +115,7 @@ Cw_vdb vdb 0 20f        ; estimated wire load: VDB along the line and to clkgen,
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 trtol=1
 save v(vdd) v(clkv) v(outp) v(outn) v(vconst)
 echo "ibias_uA vconst_V vd_mV dt_ps" > vtc_sweep.txt
 set nbad = 0

@@ -7,16 +7,21 @@
 * Verilator library that `make cosim` builds; each bridge has an explicit 10 ps delay.
 *
 * Parameters the deck sets: tper (clock period), tck0 (first CLK rise), ibias, narrow (0 or 1,
-* initial value of the NARROW pin). Inputs: the deck drives nodes vdp_s and vdn_s, the
+* initial value of the NARROW pin). A deck may also set clk_duty (high time over period, 50 % points)
+* and clk_edge (0-100 % edge time of the clock source) after its .include of this file (the last
+* .param wins); both default to the values below. Inputs: the deck drives nodes vdp_s and vdn_s, the
 * differential halves above the common mode vcm (VINP = vcm + v(vdp_s,vcm) ...) with sources named
 * Vdp and Vdn: `Vdp vdp_s vcm dc 0` style sources that its control block alters.
 .include ../../cells/tadc.sp
 
 * (the deck sets .param tper, tck0, ibias and narrow)
 
+* clock defaults: 50 % duty, 50 ps edges
+.param clk_duty=0.5 clk_edge=50p
+
 VDD   vdd_s 0 {vdd}
 Rvdd  vdd_s vdd 0.5
-Vclk  clk_s 0 pulse(0 {vdd} {tck0-25p} 50p 50p {tper/2-50p} {tper})
+Vclk  clk_s 0 pulse(0 {vdd} {tck0-clk_edge/2} {clk_edge} {clk_edge} {tper*clk_duty-clk_edge} {tper})
 Rclk  clk_s clk 50
 Vref  vref_s 0 {vref}
 Rref  vref_s vref 100

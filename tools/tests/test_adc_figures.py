@@ -78,8 +78,56 @@ def test_gain_ratio_known_answer_and_sign():
         af.gain_figures([(0, 4, 0.04), (0, 12, -0.04), (1, 4, -0.02), (1, 12, 0.02)])
 
 
+def test_code_gain_of_ideal_per_window():
+    # wide: transitions 4 and 12 at -44 and +44 mV (0.91 of ideal); narrow at -20 and +20 mV (1.0)
+    f = af.gain_figures([(0, 4, -0.044), (0, 12, 0.044), (1, 4, -0.020), (1, 12, 0.020)])
+    assert f["code_gain_wide"] == pytest.approx(8 / 8.8)
+    assert f["code_gain_narrow"] == pytest.approx(1.0)
+    # the narrow window judged with the wide LSB would read 2.0, the wide with the narrow 0.45
+    f = af.gain_figures([(1, 4, -0.044), (1, 12, 0.044), (0, 4, -0.020), (0, 12, 0.020)])
+    assert f["code_gain_wide"] == pytest.approx(2.0) and f["code_gain_narrow"] == pytest.approx(4 / 8.8)
+
+
 def test_offset_units():
     assert af.offset_figures([(8, -0.0032)]) == {"midscale_mv": pytest.approx(-3.2)}
+
+
+def memory_record(pos_mv, neg_mv, gain_ps_per_mv=2.0):
+    """Splits at vd = -2 and +2 mV after +120 and -120 mV samples, zero crossings at pos_mv, neg_mv."""
+    rows = []
+    for prev, zero in ((0.120, pos_mv), (-0.120, neg_mv)):
+        for vd_mv in (-2.0, 2.0):
+            rows.append((prev, vd_mv * 1e-3, (vd_mv - zero) * gain_ps_per_mv * 1e-12))
+    return rows
+
+
+def test_memory_known_answer_sign_and_both_orders():
+    f = af.memory_figures(memory_record(0.3, -0.2))
+    assert f["shift_lsb"] == pytest.approx(0.05)                # 0.5 mV of a 10 mV LSB
+    assert f["transition_after_pos_mv"] == pytest.approx(0.3)
+    assert f["transition_after_neg_mv"] == pytest.approx(-0.2)
+    assert f["split_gain_ps_per_mv"] == pytest.approx(2.0)
+    g = af.memory_figures(memory_record(-0.2, 0.3))
+    assert g["shift_lsb"] == pytest.approx(0.05)
+    assert g["transition_after_pos_mv"] == pytest.approx(-0.2)
+    r = af.memory_figures(list(reversed(memory_record(1.5, -0.5, 1.0))))
+    assert r["shift_lsb"] == pytest.approx(0.2) and r["split_gain_ps_per_mv"] == pytest.approx(1.0)
+
+
+def test_memory_rejects_falling_split_and_short_record():
+    # a split taken as t(P8) - t(N8) falls with the input: a swapped edge must not pass
+    swapped = [(p, v, -s) for p, v, s in memory_record(0.0, 0.0)]
+    with pytest.raises(af.RecordError):
+        af.memory_figures(swapped)
+    with pytest.raises(af.RecordError):
+        af.memory_figures(memory_record(0.0, 0.0)[:3])
+
+
+def test_memory_file_with_missing_edge_fails(tmp_path):
+    write(tmp_path, "splits.txt", ["0.12 -0.002 -4e-12", "0.12 0.002 4e-12", "-0.12 -0.002 edge_missing",
+                                   "-0.12 0.002 4e-12"])
+    with pytest.raises(af.RecordError):
+        af.run("memory", str(tmp_path))
 
 
 def test_files_missing_garbled_or_short_fail(tmp_path):

@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+"""Dynamic Level-1 model of the starving stack: the quasi-static pair of level1.py with the charge of S.
+
+In one ramp the stack does not reach its DC state. Node S (between the input device M3 and the
+Vconst device M4) starts at VSS, reset in precharge, and carries C_S, mostly M4's channel to its
+decoupled gate. With M3 saturated and M4 in triode (or saturated):
+
+    C_S dVS/dt = I3(VS) - I4(VS)          I3 = (b3/2) (VIN - VS - VT3)^2
+    C_X dVX/dt = -I3(VS)                  I4 = b4 ((VC - VT4) VS - VS^2/2), or (b4/2)(VC - VT4)^2
+
+and the delay is the time for X to fall from VDD to the output inverter's trip point VM. As C_S
+goes to zero this is level1.py's delay C_X (VDD - VM) / I; as C_S grows, VS stays near VSS and M3
+alone sets the current. The VS equation is stiff for small C_S, so each step solves it implicitly
+(backward Euler, Newton on VS).
+"""
+import math
+
+import numpy as np
+
+import level1 as l1
+
+COX_F_PER_UM2 = 13e-15        # sg13_lv gate capacitance per area (oxide 2.24 nm, with depletion)
+
+
+def node_s_capacitance(sizes):
+    """C_S (F): half of M4's channel (triode) and two thirds of M3's (saturated), sizes in um."""
+    return COX_F_PER_UM2 * (0.5 * sizes["w4"] * sizes["l4"] + 2.0 / 3.0 * sizes["w3"] * sizes["l3"])
+
+
+def _i3(stack, vin, vs):
+    vov = np.maximum(vin - vs - stack.vt3, 0.0)
+    return 0.5 * stack.b3 * vov ** 2
+
+
+def _i4(stack, vc, vs):
+    vov4 = max(vc - stack.vt4, 0.0)
+    vs_t = np.minimum(vs, vov4)
+    return stack.b4 * (vov4 * vs_t - 0.5 * vs_t ** 2)
+
+
+def ramp_delays(stack, vins, vc, c_s, c_x, swing, step=0.5e-12, t_max=20e-9):
+    """Delay (s) for X to fall by `swing` volts, one per gate voltage in vins (numpy array)."""
+    vins = np.asarray(vins, dtype=float)
+    vs = np.zeros_like(vins)
+    charge = np.zeros_like(vins)              # charge drawn from X, C_X times its fall
+    delay = np.full_like(vins, np.nan)
+    q_end = c_x * swing
+    t = 0.0
+    while t < t_max and np.isnan(delay).any():
+        # solve C_S (vs_new - vs) / step = I3(vs_new) - I4(vs_new) by Newton
+        v = vs.copy()
+        for _ in range(6):
+            f = c_s * (v - vs) / step - _i3(stack, vins, v) + _i4(stack, vc, v)
+            h = 1e-6
+            df = (c_s * (v + h - vs) / step - _i3(stack, vins, v + h) + _i4(stack, vc, v + h) - f) / h
+            v = v - f / df
+        vs = np.maximum(v, 0.0)
+        i3 = _i3(stack, vins, vs)
+        q_next = charge + i3 * step
+        crossed = np.isnan(delay) & (q_next >= q_end)
+        frac = np.where(i3 > 0, (q_end - charge) / np.maximum(i3 * step, 1e-30), 0.0)
+        delay = np.where(crossed, t + frac * step, delay)
+        charge = q_next
+        t += step
+    if np.isnan(delay).any():
+        raise ValueError("X never reached the trip point: the stack carries no current")
+    return delay
+
+
+def vtc_figures(stack, vc, vref, c_s, c_x, swing):
+    """ENOB of dt for a full-scale sine, gain G (s/V) and mid-scale delay d0, dynamic stack."""
+    n = np.arange(l1.N_FFT)
+    vd = l1.FULL_SCALE_VD * np.sin(2 * np.pi * l1.SINE_BIN * n / l1.N_FFT)
+    h = 1e-3
+    vins = np.concatenate([vref - vd / 2, vref + vd / 2, [vref - h, vref, vref + h]])
+    d = ramp_delays(stack, vins, vc, c_s, c_x, swing)
+    m = len(vd)
+    dt = d[:m] - d[m:2 * m]
+    s = l1.sndr_db(dt)
+    gain = (d[-3] - d[-1]) / (2 * h)
+    return {"enob": l1.enob(s) if math.isfinite(s) else 99.0, "gain_s_per_v": gain, "d0": d[-2]}

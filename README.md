@@ -13,13 +13,14 @@ the VTC's starving pair, chosen from the Level-1 delay equation at the kit's fiv
 confirmed on the kit's PSP models.
 
 ```
- CLK ──► clkgen ──CLKV (falling edge delayed D_h)──────────────────────────┐
-           └──────CLKS (rises D_s after CLK falls) ──► 15 sense amplifiers  │
- IBIAS ──► vtc: Vconst replica ─VCONST─┐   stack replica (gate 0.6 V) ─► VDB (delay stages, clkgen)
+ CLK ──► clkgen ──CLKV (rises with CLK, falls once tap 15 has fired)──────────┐
+           ▲  └───CLKS (a setup delay after the first of P15, N15) ──► 15 sense amplifiers
+           └──────────────────────────────── P15, N15
+ IBIAS ──► vtc: Vconst replica ─VCONST─┐   stack replica + IBIAS copy ─► VDB (delay stages, clkgen)
  VREF ───► vtc (replica divider only)  │
  VINP ───► vtc half P ─OUTP─► vdl: offset cell (P, units off) ─► 14 slow cells ─ taps P1..P15
  VINN ───► vtc half N ─OUTN─► vdl: offset cell (N, +7 tau)    ─► 14 fast cells ─ taps N1..N15
- NARROW ─► vdl (one of two load units per slow cell, 7 of 14 in the offset cell)
+ NARROW ─► vdl (one of two load units per slow cell, 14 of 28 in the offset cell)
  taps ──► arbiter x15 (NAND SR latch + StrongARM on CLKS) ─T15..T1─► rtl/encoder.sv ─► D[3:0]
 ```
 

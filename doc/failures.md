@@ -263,3 +263,79 @@ with `signoff sim` on the same commit at one corner.
   the trip, and XN1's VT and length set the current; the same would hold in every step cell.
   Eight-seed sigmas are within about 25 %, so the split is rough. Not fixed yet: a wider XN1 (with the VTC's gain retrimmed for the larger input
   load and the offset cells re-centred) is the next attempt.
+
+## Offset cells, second attempt (cells/vdl.sp; vdl_mm, vdl_centre, vdl_ofs_sens and vdl_line benches, schematic, typical unless a corner is named)
+
+- **A wider input switch alone broke the offset's tracking over the corners.** With XN1 of the
+  offset cell at 3u and the step cell's current, centred at typical, the offset was 5.9 tau at
+  slow_cold and 7.9 tau at fast_hot (wide, vdl_centre). Cause: in the step cells the starving
+  device XS is not saturated (node M sits near 0.13 V), so their current depends on VDD and on
+  XN1; the wide switch saturated XS in the offset cell only. Fix: the offset cell is the step cell
+  at twice its width (two 1.5u switches, XS of 90 fingers), the same current per unit width.
+- **A longer starving device lost the current ratio.** XS at 90u x 0.6u: at the bench VDB, 45u x
+  0.6u carries 0.97 / 0.87 / 1.07 of the 45u x 0.3u current at typical / slow / fast (short-channel
+  threshold shift), and the cell's current then came from XN1. Fix: L stays 0.3u, the width doubles.
+- **Every sensitivity read 0.0002 ps.** `alter @n.$m_dev...` does not expand a control variable
+  inside a device path, so nothing was altered (vdl_ofs_sens). Fix: build the name first
+  (`set m_name = "n.{$m_dev}.nsg13_lv_nmos"`), then `alter $m_name delvto = ...`.
+- **Tap buffer mismatch 1.45 ps a tap.** The first inverter's 0.5u NMOS carries the information
+  edge (15 mV threshold sigma). Fix: NMOS 1u and PMOS 0.5u, the same input area: 0.67 ps.
+- **The line still misses its share at tap 8.** After the change, 30 line-only samples (vdl_mm)
+  give a sigma of 5.25 ps at tap 8 (6.12 before), 3.62 ps at tap 1 (3.90 before); the seven step
+  pairs and tap buffers alone, t(N8) - t(P8) less t(N1) - t(P1), give 4.85 to 5.21 ps against the
+  4.7 ps of the budget. Cause: the step cells' XS is not saturated (above). Not fixed in this
+  attempt: the step cell is the next one to change, and with it tau and the centring.
+
+## Clock generator, self-timed (cells/clkgen.sp, cells/arbiter.sp; timing and clkgen_t benches, schematic)
+
+- **Every other conversion skipped at slow (first self-timed version).** CLKV fell only 0.25 to
+  0.4 ns before the next CLK rise, and FIRED cleared through a long gate chain, so it was still set
+  at the rise and held CLKV low for the whole cycle. Fix: the tap detector is gated by CLKV, so it
+  resets as soon as CLKV falls, and FIRED lets go a few gates later.
+- **CLKV stuck high at slow_cold.** ARM's pull-up (two 0.3u PMOS in series) did not set ARM in the
+  150 ps during which both last taps were low, so CLKS never fired, and the hold timer, longer than
+  the clock's low time, never ended the conversion. Fix: ARM pull-up 0.6u. A lost conversion is
+  still not recovered at slow with a 55 % clock (the timer's 1.9 ns is longer than the 1.8 ns low
+  time).
+- **No operating point at slow_cold (gmin and source stepping failed).** A latch that held CLKV
+  closed a loop through the VTC and the line; with that loop removed it still failed, for a reason
+  not isolated. Fix: CLKV's hold comes from a timer started at the CLK fall, not a latch, and the
+  cell carries a `.nodeset` hint.
+- **CLKS never rose at slow with a timer started at the CLKV rise.** The timer expired at 3.0 ns,
+  before the taps arrived. Fix: the timer runs from the CLK fall.
+- **Setup delay spread 2.4x over the corners.** Gate delay alone gave 143 ps (fast) to 338 ps
+  (slow) (clkgen_t). Fix: an rppd resistor in the path: about 2.0x. The settle margin at slow is
+  then 301.5 ps against 300 (timing bench): not yet comfortable.
+- **Rest margin 43 to 61 ps at slow.** CLKV fell after CLKS, so the slow line's reset started late.
+  Fix: FIRED is taken ahead of the RC and drives CLKV's pull-down directly: 320 ps.
+- **Timing bench: arbiter 1's tap fall missed at slow.** The measurement window ended at the next
+  CLK rise, and at slow the tap falls after it. Fix: the window runs 1 ns further.
+- **Timing bench: tie aims landed at -2.3 and +0.67 ps (targets -1.1 and +1.1, typical).** They
+  were extrapolated from the 75 and 85 mV probes. Fix: each aim uses the two nearest earlier
+  conversions.
+- **Timing script dropped a 1.0 ps split.** Recomputed from times in ns it came out as 0.99999.
+  Fix: the script reads the deck's split column.
+
+## VTC memory and code gain (cells/vtc.sp; vtc_memory, vtc_codegain and vtc_inl benches, gain bench, schematic)
+
+- **Memory of the previous sample (design review S1).** The 7-to-8 transition moved 19.1 mV at
+  fast_hot and 11.1 mV at typical between a previous sample at +120 mV and one at -120 mV
+  (vtc_memory). Cause: node S settled only through the Vconst device, in about 1 ns. With a reset
+  of S alone 0.9 mV remained at slow: the input device's long channel then settled from the S end
+  only. Fix: reset NMOS on both S and A during precharge: at most 0.012 mV at the five corners.
+- **The resets cut G by a third.** With CLKVB on the resets and CLKV on the clock device, G fell
+  from 1.67 to 1.08 ps/mV at fast_hot: the A reset and the clock device conducted together for
+  about 0.1 ns at each rise, and X lost 0.45 V. Fix: the stack is clocked from CLKVD, one gate
+  after CLKVB, so the resets are off first. It adds about 54 ps to d0 at typical.
+- **The first vtc_codegain run took 14 CPU minutes.** A 2 ps print step capped ngspice's time step.
+  Fix: 5 ps.
+- **Code gain over the corners from VDB alone.** With the stack copy alone feeding the VDB mirror,
+  the code gain spread from 0.81 (slow) to 1.10 (fast) in the vtc_codegain proxy. Cause: the
+  replica current falls at ss and hot, and tau follows it. Fix: half the mirror input is a copy of
+  IBIAS (0.86 to 1.10 at the same typical). Two parts in three gained only 0.87 at slow, because tau
+  moves only as I(VDB)^-0.5 (19.13 / 17.31 / 16.35 ps at 8 / 10 / 12 uA, vdl_tau variant).
+- **Code gain still follows the supply.** At 1.08 V, G falls 22 % and tau rises 10 % at the same VDB
+  current (20.85 ps at 1.08 V against 19.13 ps at 1.2 V, 8 uA). Cause: the step cell's input switch
+  XN1 (gate at VDD) sets part of the cell's current, so tau does not follow the VDB current alone.
+  A weaker output NMOS in the VTC moved G's drop only from 22 % to 19 %. Not fixed: the step cell
+  must change (its starving device saturated), with the line's centring after it.
