@@ -1,10 +1,4 @@
-memory: shift of the 7-to-8 transition between a previous sample at +120 mV and one at -120 mV
-* Wide window. Each test conversion at vd = -2 mV or +2 mV follows a conversion at +120 mV or at
-* -120 mV; inputs are set 0.8 ns before their CLK rise, as in the other benches. The split at tap 8,
-* t(N8) - t(P8) at VDD/2, is what arbiter 8 decides on, so its zero crossing is the 7-to-8
-* transition less the arbiter's own offset, which no previous sample moves. Record: splits.txt
-* (prev_V vd_V split_s); tools/adc_figures.py memory interpolates each zero crossing and prints
-* shift_lsb.
+memory: mid-scale transition after large samples
 .include tb/tadc_env.inc
 .param tper=4n tck0=1n ibias=20u narrow=0
 .csparam tper={tper}
@@ -57,6 +51,8 @@ while k < m_nconv
 end
 
 * measure the tap-8 split of each test conversion
+* The split t(N8) - t(P8) is what arbiter 8 decides on, so its zero crossing is the 7-to-8
+* transition less the arbiter's own offset, which no previous sample moves.
 echo "# prev_V vd_V split_s" > splits.txt
 echo "# expect 4" >> splits.txt
 let vh = vdd / 2

@@ -79,3 +79,35 @@ def vtc_figures(stack, vc, vref, c_s, c_x, swing):
     s = l1.sndr_db(dt)
     gain = (d[-3] - d[-1]) / (2 * h)
     return {"enob": l1.enob(s) if math.isfinite(s) else 99.0, "gain_s_per_v": gain, "d0": d[-2]}
+
+
+# Vconst-device sizes of the comparison (um): the same W/L, so the same DC current, and three areas
+SIZES = {"4 x 3 / 3": dict(w3=2.4, l3=1.85, w4=12.0, l4=3.0, wr=3.0),
+         "4 x 1.5 / 1.5": dict(w3=2.4, l3=1.85, w4=6.0, l4=1.5, wr=1.5),
+         "4 x 0.75 / 0.75": dict(w3=2.4, l3=1.85, w4=3.0, l4=0.75, wr=0.75)}
+IBIAS_UA = (6, 20, 60)
+C_X = 40e-15                  # node X, mostly the output inverter (cells/vtc.sp)
+SWING = 0.6                   # X falls from VDD to about the output inverter's trip point
+
+
+def main():
+    kit = l1.load_kit()
+    print("ENOB of dt for a +-80 mV sine, dynamic / quasi-static Level-1 (model), and d0 (ns)")
+    for label, sizes in SIZES.items():
+        for ib in IBIAS_UA:
+            cells = []
+            for name, kc in kit.items():
+                vt3, kp3 = l1.vt_kp(kc, sizes["l3"])
+                vt4, kp4 = l1.vt_kp(kc, sizes["l4"])
+                st = l1.Stack(vt3, kp3, vt4, kp4, sizes["w3"], sizes["l3"], sizes["w4"], sizes["l4"])
+                vc = l1.vconst(kc, ib * 1e-6, sizes["wr"], sizes["l4"])
+                dyn = vtc_figures(st, vc, kc["vref"], node_s_capacitance(sizes), C_X, SWING)
+                qs = l1.vtc_figures(st, vc, kc["vref"], kc["vref"], kc["vdd"])
+                qs_enob = f"{qs['enob']:.2f}" if qs["enob"] > -99 else "cliff"
+                cells.append(f"{name} {dyn['enob']:.2f}/{qs_enob} d0 {dyn['d0'] * 1e9:.2f}")
+            print(f"M4 {label} um, IBIAS {ib} uA: " + ", ".join(cells), flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -26,53 +26,65 @@ confirmed on the kit's PSP models.
 
 ## Results
 
-All transistor-level figures are of the schematic (no block is drawn yet), from the clean-clone
-run of `.ci/run` on commit 8f7d64f (`signoff run signoff/tadc.toml`, verdict SIGNOFF OPEN, 81
-minutes on this 8-core machine) unless a row names another run. The cells of 8f7d64f are this
-commit's. Model figures come from `model/` (Level-1).
+All transistor-level figures are of the schematic (no block is drawn yet). Unless a row names
+another run, they come from the clean-clone run of `.ci/run` on commit 191dd88
+(`signoff run signoff/tadc.toml`, called "the CI run" below). The memory and timing figures come
+from `signoff sim signoff/tadc.toml gain convert memory timing` at the five corners on the same
+cells ("the int1 run"); its gain figures equal the CI run's to the last digit. Model figures come
+from `model/`.
 
 | row (limit) | figure | status |
 |---|---|---|
 | function_typ: code error at typical (0) | 0 codes (convert, typical) | met |
-| function: code error, every corner (at most 1) | 0 at typical; 1 at slow, slow_cold, fast and fast_hot (convert) | met |
-| codes_wide, order_wide: missing codes, order errors (0) | 0 and 0 at all five corners (ramp_wide) | met |
-| dnl_wide (at most 0.6 LSB) | 0.074 (slow), 0.147 (slow_cold), 0.162 (fast_hot), 0.207 (typical), 0.405 (fast) LSB (ramp_wide) | met |
+| function: code error, every corner (at most 1) | 0 at typical, fast and fast_hot; 1 at slow and slow_cold (convert) | met |
+| codes_wide, order_wide (0) | 0 and 0 at all five corners (ramp_wide) | met |
+| dnl_wide (at most 0.6 LSB) | 0.094 (typical), 0.112 (slow), 0.122 (slow_cold), 0.178 (fast_hot), 0.327 (fast) LSB (ramp_wide) | met |
 | codes_narrow, order_narrow (0) | 0 and 0 at all five corners (ramp_narrow) | met |
-| gain_ratio (2.0 +- 0.15) | 1.937 (fast_hot), 1.961 (slow), 1.984 (slow_cold), 2.000 (typical), 2.052 (fast) (gain) | met |
-| vtc_inl (at most 3 %, on the extracted VTC) | 0.110 (fast_hot) to 0.282 (slow) % (vtc_inl) | met on the schematic; layout pending |
-| offset, 30 seeds, 3-sigma (at most 20 mV) | mean -1.6 mV, sigma 6.4 mV: the 3-sigma envelope reaches -20.9 mV (offset, typical) | not met (signoff/pending) |
-| power (at most 1.5 mW) | 0.870 mW (power, typical) | met |
-| sndr (at least 21 dB, model) | model not built | pending |
-| agreement (at most 0.5 LSB, model against slow) | model not built | pending |
-| fast_clock (stretch, 500 MS/s) | 15 of 16 conversions wrong (convert_fast, typical) | missed, printed only |
-| encoder_bench, encoder_reset, encoder_route, encoder_setup, encoder_hold | not built | pending |
+| gain_ratio (2.0 +- 0.15) | 1.929 (slow), 2.008 (typical), 2.024 (slow_cold), 2.046 (fast_hot), 2.103 (fast) (gain) | met |
+| vtc_inl (at most 3 %, on the extracted VTC) | 0.101 (fast_hot) to 0.336 (slow) % (vtc_inl) | met on the schematic; layout pending |
+| offset, 30 seeds, 3-sigma (at most 20 mV) | 27 samples: mean -0.03 mV, sigma 4.79 mV, 3-sigma envelope 14.4 mV; 3 samples gave no value (their operating point failed) (offset, typical) | not signed off (signoff/pending) |
+| power (at most 1.5 mW) | 1.108 mW (power, typical) | met |
+| sndr, agreement (model) | model not built | pending |
+| fast_clock (stretch, 500 MS/s) | no value: the transient fell out of step after nine conversions (convert_fast, typical) | missed, printed only |
+| encoder rows | not built | pending |
+| memory, project (at most 0.1 LSB) | 0.0017 (typical), 0.0068 (fast_hot), 0.016 (fast), 0.036 (slow_cold), 0.124 (slow) LSB (memory, int1 run) | not met at slow (signoff/pending) |
+| code_gain_wide / code_gain_narrow, project (0.8 to 1.2) | wide 0.837 to 1.078, narrow 0.807 to 1.091 (gain) | met |
+| code_gain_*_typ, project (0.95 to 1.05 at typical) | wide 1.029, narrow 1.033 (gain, typical) | met |
+| tie_margin, project (at least 150 ps) | 170.9 (fast) to 361.8 ps (slow_cold); 352.2 ps and more with 45/55 % duty and 300 ps edges at slow and slow_cold (timing, int1 run) | met |
+| rest_margin, project (at least 100 ps) | 305.6 (slow) to 2321 ps; 315.4 ps and more with duty and edges (timing, int1 run) | met |
+| settle_margin, project (at least 300 ps) | 295.5 ps at slow, 499 to 2307 ps elsewhere; 232.9 (slow, 55 %) and 235.7 ps (slow, 45 %) with 300 ps edges (timing, int1 run) | not met at slow (signoff/pending) |
+| timing_decisions, project (0) | 0 at every corner and duty (timing, int1 run) | met |
 
 The planted fault (NARROW on the slow cells' enable, tests/faults/narrow_polarity.patch) made
-function_typ fail in that run, as it should.
+function_typ fail in the CI run, as it should.
 
-Code gain, in codes per volt and as a fraction of ideal (100 wide, 200 narrow); the plan asks 0.75
-to 1.2 at every corner before layout, and the specification measures it as the slope of a line
-through a window's 15 transitions (ramp_wide, that run; the narrow window's transitions are not
-located by any bench yet). The gain bench bisects only transitions 4 and 12, its two searches
-taking turns (the input jumps by about 70 mV from one conversion to the next); it reads from
-0.4 % higher (slow_cold) to 15 % lower (fast_hot) than ramp_wide, which points to a memory of the
-previous sample under its alternating inputs (not yet run down):
+Code gain as a fraction of ideal, from the gain bench (transitions 4 and 12) and from the line
+through ramp_wide's 15 transitions (the specification's measure), the CI run:
 
-| corner | wide, ramp_wide (15 transitions) | wide, gain bench | narrow, gain bench |
-|---|---|---|---|
-| slow | 81.9 (0.82) | 77.5 (0.77) | 152.0 (0.76) |
-| slow_cold | 110.9 (1.11) | 111.3 (1.11) | 220.8 (1.10) |
-| typical | 111.7 (1.12) | 103.3 (1.03) | 206.6 (1.03) |
-| fast_hot | 115.6 (1.16) | 98.1 (0.98) | 190.0 (0.95) |
-| fast | 126.1 (1.26): over | 115.5 (1.16) | 237.0 (1.19) |
+| corner | wide, gain bench | wide, ramp_wide | difference | narrow, gain bench |
+|---|---|---|---|---|
+| slow | 0.837 | 0.808 | 3.6 % | 0.807 |
+| typical | 1.029 | 1.026 | 0.3 % | 1.033 |
+| fast_hot | 1.021 | 1.035 | 1.4 % | 1.045 |
+| fast | 1.025 | 1.042 | 1.6 % | 1.078 |
+| slow_cold | 1.078 | 1.054 | 2.2 % | 1.091 |
 
-Taken on the 15 transitions the spread is 1.54, inside the 1.6 that the window allows, but fast is
-over 1.2; a tau about 7 % longer would centre the five corners, with little margin at either end.
-The five-corner check stands open in signoff/pending (code-gain-corners).
+The two agree within 3 % except at slow, where the memory row is not met either.
 
-The bias point of the VTC and its Level-1 five-corner scan: `doc/bias_point.md`, with
-`doc/vtc_enob_vs_vconst.png` (VTC ENOB against VCONST, Level-1 at five corners beside PSP at
-typical).
+Code gain against supply and input common mode, wide window, typical, from the block deck
+`benches/blocks/vtc_codegain.sp` (the VTC with its VDB driving real step cells; a proxy that reads
+about 3 % below the gain bench at typical, schematic):
+
+| VDD 1.08 V | VDD 1.2 V | VDD 1.32 V | VREF + 20 mV | VREF - 20 mV |
+|---|---|---|---|---|
+| 0.680 | 0.984 | 1.206 | 0.845 | 1.130 |
+
+The code gain still follows the supply, because the step cell's starving device is not saturated
+(doc/failures.md; signoff/pending, code-gain-supply). The memory row assumes inputs that settle
+0.8 ns before the CLK rise through a 1 kohm source.
+
+The bias point of the VTC: `doc/bias_point.md`, with the Level-1 five-corner scan, the PSP sweep at
+typical and the Level-1 with the charge of node S (model).
 
 ## Commands
 
@@ -111,15 +123,17 @@ XSPICE bridges) were chosen by an accuracy comparison recorded in doc/failures.m
 | power | 43 (40 averaged) | 1 |
 | convert_fast | 21 at 2 ns (16 kept) | 1 |
 | vtc_inl | 17 VTC cycles (VTC alone) | 5 |
+| memory | 10 (4 kept: vd = -2 and +2 mV, each after +120 and after -120 mV) | 5 |
+| timing | 15 (large steps, two probes, five conversions aimed at a tie at arbiter 15) | 5, and 4 more at slow and slow_cold (45 and 55 % duty, 300 ps edges) |
 
-Wall time: the first CI run of the whole sign-off (commit 1c1c749, on CI) took 57 minutes (3418 s
-for `.ci/run`); the clean-clone run of `.ci/run` on commit 8f7d64f on this machine took 81 minutes
-(4847 s, of which the spec checks 4454 s and the planted fault 364 s). Both are within CI's 120
-minutes but over the plan's 45; the longest single runs are ramp_wide's. The plan's budget
-(longest run 20 min, whole CI 45 min) is not met (signoff/pending, ci-time); the run limits in
+Wall time: the clean-clone run of `.ci/run` on commit 191dd88 on this machine took 85 minutes
+(5115 s, 564 CPU minutes, with other simulations sharing the cores for its first 20 minutes); the
+spec checks took 4661 s and the planted fault 406 s. That is inside the plan's 100 minutes, but the
+longest single runs, ramp_wide at fast and fast_hot, took about 45 minutes against the plan's 30
+(signoff/pending, ci-time). The CPU time of each bench is not recorded yet. The run limits in
 signoff/tadc.toml (ramp_wide 100 min, ramp_narrow 60, gain 45) keep CI inside its 120 minutes.
-The offset cells' load units and their switches, 28 devices a side before, are now four a side
-(same fingers), which removes 48 of the line's devices.
+Verdict of that run: SIGNOFF FAIL, because the offset row's three samples without a value were
+not listed; this commit lists them (signoff/pending), which leaves every failed item listed.
 
 ## Layout of the project
 
@@ -132,9 +146,9 @@ The offset cells' load units and their switches, 28 devices a side before, are n
   `benches/tb/tadc_env.inc`) and block characterisation decks in `benches/blocks/`
   (`tools/blocksim.py CORNER DECK` runs one at a corner).
 - `tools/`: measurement scripts with their tests in `tools/tests/`.
-- `model/`: Level-1 model of the starving pair (`level1.py`), the kit's VT and KP by the two-current
-  method (`extract.py`, which generates `kit_vtkp.json`), the five-corner bias scan (`scan.py`), and
-  their tests.
+- `model/`: Level-1 model of the starving pair (`level1.py`), the same with the charge of node S
+  (`dynamic.py`), the kit's VT and KP by the two-current method (`extract.py`, which generates
+  `kit_vtkp.json`), the five-corner bias scan (`scan.py`), and their tests.
 - `signoff/`: `tadc.toml` (kind models, including its copy of the locked limits) and `pending`.
 - `doc/`: `bias_point.md` (the choice of the bias point), `design_review.rst` (review findings and
   the fixes as built), `failures.md` (design failures met and their fixes), plots.

@@ -79,10 +79,38 @@ the cliff. The chosen point therefore stands on its margin and offset grounds, a
 (delay INL 0.12 % at typical, 0.28 % at worst over the corners, vtc_inl bench, schematic) is far inside
 the 3 % row.
 
-## 4. What is still open
+## 4. Level-1 with the charge of node S (model)
 
-- The code-gain spread over the corners on transistors is larger than Level-1's: the stack
-  replica's current does not follow the VTC's dynamic current as the quasi-static model assumes.
-  The `gain` bench prints each window's code gain at the five corners (schematic); the range
-  0.75 to 1.2 at every corner stands in signoff/pending until it is met.
+`model/dynamic.py` adds the charge of node S to the Level-1 stack: S starts at VSS (it is reset in
+precharge) and carries C_S, half of M4's channel and two thirds of M3's at 13 fF/um2, so that
+C_S dVS/dt = I3 - I4 while X falls at I3 from VDD by 0.6 V into 40 fF. As C_S goes to zero it gives
+the quasi-static delay of section 2, and as C_S grows M3 alone sets the current (its tests). At
+typical, 20 uA and the design's sizes it gives G = 2.17 ps/mV and d0 = 0.52 ns, against 1.79 ps/mV
+and 0.57 ns from the PSP schematic with today's smaller timing capacitor (vtc_inl, typical).
+
+ENOB of dt for the +-80 mV sine (model, run: `python3 model/dynamic.py`, three Vconst-device sizes
+at the same W/L, so the same DC current, and three bench currents):
+
+| M4 per half (area) | IBIAS | typical, dynamic / quasi-static | fast, dynamic / quasi-static | lowest corner, dynamic |
+|---|---|---|---|---|
+| 4 x 3 um / 3 um (36 um2) | 6 uA | 7.89 / 6.31 | 7.79 / cliff | 7.37 (slow_cold) |
+| 4 x 3 um / 3 um (36 um2) | 20 uA | 7.98 / 8.06 | 7.89 / 8.01 | 7.48 (slow_cold) |
+| 4 x 1.5 um / 1.5 um (9 um2) | 6 uA | 8.31 / 6.45 | 8.33 / cliff | 7.85 (slow_cold) |
+| 4 x 0.75 um / 0.75 um (2.25 um2) | 6 uA | 8.25 / 6.07 | 9.05 / cliff | 7.61 (slow_cold) |
+| 4 x 0.75 um / 0.75 um (2.25 um2) | 20 uA | 8.13 / 8.07 | 8.11 / 8.02 | 7.58 (slow_cold) |
+
+With the design's 36 um2 Vconst device the charge of S removes both the cliff and the peak near
+6 uA, as the PSP sweep at typical showed (section 3): S does not rise far enough in one ramp for M4
+to saturate. A small Vconst device (2.25 um2) lets S settle and brings the peak back at fast
+(9.05 bits at 6 uA), at the cost of the Vconst pair's matching (3.9 mV x um over 1.5 um per
+device, times its offset gain). On the plateau (20 to 60 uA) the dynamic and quasi-static models
+agree within 0.1 bit at every size. The PSP sweeps that would confirm this at the five corners and
+three sizes are not run yet, and neither is the plot with the largest d0 that the timing allows;
+both stand in signoff/pending (technique-psp).
+
+## 5. What is still open
+
+- The code gain on transistors now lies between 0.8 and 1.2 at the five corners (gain bench,
+  schematic; README), with half of the VDB mirror's input copied from IBIAS, but it still falls
+  with the supply (signoff/pending, code-gain-supply).
 - The `sndr` row needs the real-number model, which is not built yet.

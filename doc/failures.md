@@ -339,3 +339,35 @@ with `signoff sim` on the same commit at one corner.
   XN1 (gate at VDD) sets part of the cell's current, so tau does not follow the VDB current alone.
   A weaker output NMOS in the VTC moved G's drop only from 22 % to 19 %. Not fixed: the step cell
   must change (its starving device saturated), with the line's centring after it.
+
+## Clock generator, second attempt on review findings K1 and K2 (not kept; clkgen_t and timing benches, schematic)
+
+- **A wider detector lost conversions at slow.** Detector 2u/4u (from 1u/2u) with a 6 kohm rppd
+  improved the tie margin at fast, but at slow the conversions right after a +-120 mV conversion
+  got no CLKV fall, no CLKS and no tap edges (timing bench). Cause: the previous conversion's taps
+  came 80 to 120 ps later, so ARM was not set in time (review K1); why a detector change moves the
+  taps is not found. A ramp_wide run at slow with that draft read one order error and a DNL of
+  0.64 LSB. Fix: the draft was not kept.
+- **A 15 kohm rppd made the setup longer, not flatter.** Setup 264 ps at fast and 475 ps at slow
+  (clkgen_t). Cause: the resistor's own capacitance and its rise at the hot slow corner; the 5 kohm
+  RC is only 45 to 59 ps of a delay that gates set (128 ps at fast, 298 ps at slow). Fix: none in
+  the RC; the gates after it must be rebuilt (signoff/pending).
+- **A hold timer from the CLKV rise had no window at slow.** It must outlast the latest DONE (about
+  3.1 ns) and release before the next CLK rise after its own 0.4 ns reset, which left about 0.15 ns
+  against the 0.44 ns that the timer moved between slow and slow_cold; every second conversion was
+  lost there. The timer's node fell only 0.18 V/ns, so its trip time followed the capacitor
+  closely (3.23 ns at l = 1.52u, 3.87 ns at 1.68u). Fix: not kept; the next attempt forces one
+  precharge at the CLK rise when FIRED is low and a last tap is high.
+
+## Whole converter with the self-timed clock (clean-clone CI run of 191dd88, schematic)
+
+- **Three offset samples without a value.** At typical, mismatch samples 16, 21 and 24 failed their
+  operating point (dynamic and true gmin stepping, source stepping, then the transient operating
+  point), so the row could not be judged although the other 27 give a 3-sigma envelope of 14.4 mV.
+  A direct `op` of the same netlists converges by source stepping, and without the clkgen's
+  `.nodeset` by gmin stepping at once: the hint that the slow_cold corner needed is what fails
+  under mismatch. Not fixed yet: the operating point of the clkgen must converge without a hint,
+  or from a defined start of its latches, at every corner and sample (signoff/pending).
+- **convert_fast out of step.** At 500 MS/s the transient stopped off its schedule after nine
+  conversions, so the stretch row has no value (it gates nothing). The self-timed CLKV falls
+  2.16 ns after the CLK rise at typical, past the 2 ns period; not run down yet.
