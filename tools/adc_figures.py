@@ -57,7 +57,7 @@ def read_records(path, ncols):
             if s.startswith("#"):
                 parts = s[1:].split()
                 if parts[:1] == ["expect"]:
-                    if len(parts) != 2:
+                    if len(parts) != 2 or not parts[1].isdigit():
                         raise RecordError(f"{path}:{lineno}: garbled count line")
                     expect = int(parts[1])
                 continue

@@ -26,44 +26,17 @@ import argparse
 import os
 import sys
 
+from adc_figures import RecordError, read_records
+
 COLUMNS = ("k vd_mv split15_ps tclk tclks tclkv tp1 tn1 tp15 tn15 tf1 t15 t15_settle t1 t1_settle "
            "rest1 rest15 tie").split()
 SPLIT_MIN_PS = 1.0          # a true tie never settles in bounded time (architecture section 4)
 BAND = 0.1                  # a bit has settled within 10 % of VDD from its rail
 
 
-class RecordError(ValueError):
-    pass
-
-
 def read_rows(path):
-    """Rows of timing.txt as dicts; checks the column count, the numbers and '# expect N'."""
-    if not os.path.exists(path):
-        raise RecordError(f"{path}: missing")
-    rows, expect = [], None
-    with open(path) as fh:
-        for lineno, line in enumerate(fh, 1):
-            text = line.strip()
-            if not text:
-                continue
-            if text.startswith("#"):
-                parts = text[1:].split()
-                if parts[:1] == ["expect"]:
-                    if len(parts) != 2 or not parts[1].isdigit():
-                        raise RecordError(f"{path}:{lineno}: garbled count: {text}")
-                    expect = int(parts[1])
-                continue
-            parts = text.split()
-            if len(parts) != len(COLUMNS):
-                raise RecordError(f"{path}:{lineno}: {len(parts)} fields, expected {len(COLUMNS)}: {text}")
-            try:
-                rows.append(dict(zip(COLUMNS, (float(p) for p in parts))))
-            except ValueError:
-                raise RecordError(f"{path}:{lineno}: not a number: {text}") from None
-    if expect is None:
-        raise RecordError(f"{path}: no '# expect N' line")
-    if len(rows) != expect:
-        raise RecordError(f"{path}: {len(rows)} records, expected {expect}")
+    """Rows of timing.txt as dicts, read and checked as every converter record is."""
+    rows = [dict(zip(COLUMNS, values)) for values in read_records(path, len(COLUMNS))]
     if len(rows) < 3:
         raise RecordError(f"{path}: {len(rows)} records, at least 3 needed")
     return rows
