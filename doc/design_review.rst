@@ -94,14 +94,11 @@ each finding with the fix as built and the run that covers it. Figures quoted he
        Centring: the step cells' load units at 0.735u (tau 17.6 ps wide, 8.8 ps narrow at
        typical, vdl_line bench, schematic), which puts both windows' corner ranges between 0.75
        and 1.2 on the gain bench, though not on ramp_wide's transitions (next column).
-     - Level-1 scan (model); on transistors the gain bench (``signoff sim ... gain`` at each
-       corner, schematic, step-cell units 0.735u) gives the wide window's code gain as 0.77
-       (slow) to 1.16 (fast) of ideal and the narrow window's as 0.76 to 1.19, but the line
-       through ramp_wide's 15 transitions, the specification's measure of code gain, gives 0.82
-       (slow) to 1.26 (fast) in the clean-clone CI run of 8f7d64f: fast is over. The check
-       stands open in signoff/pending (code-gain-corners). The first cut's 'centred low'
-       reading came mostly from the gain bench's early read of the arbiter outputs
-       (doc/failures.md).
+     - Level-1 scan (model). On transistors, after the changes of S2 (clean-clone CI run of
+       191dd88, schematic): the line through ramp_wide's 15 transitions gives 0.808 (slow) to
+       1.054 (slow_cold) of ideal, and the gain bench 0.837 to 1.078 (wide) and 0.807 to 1.091
+       (narrow), inside 0.75 to 1.2 at the five corners; rows ``code_gain_wide`` and
+       ``code_gain_narrow``.
 
 Review of the first circuit
 ---------------------------
