@@ -93,7 +93,7 @@ each finding with the fix as built and the run that covers it. Figures quoted he
        corners): code-gain spread 1.21 with VRG = 0.6 V against 1.43 with the replica at VREF.
        Centring: the step cells' load units at 0.735u (tau 17.6 ps wide, 8.8 ps narrow at
        typical, vdl_line bench, schematic), which puts both windows' corner ranges between 0.75
-       and 1.2 on the gain bench, though not on ramp_wide's transitions (next column).
+       and 1.2 on the gain bench then; the figures after S2 are in the next column.
      - Level-1 scan (model). On transistors, after the changes of S2 (clean-clone CI run of
        191dd88, schematic): the line through ramp_wide's 15 transitions gives 0.808 (slow) to
        1.054 (slow_cold) of ideal, and the gain bench 0.837 to 1.078 (wide) and 0.807 to 1.091
