@@ -97,10 +97,7 @@ def main():
         for ib in IBIAS_UA:
             cells = []
             for name, kc in kit.items():
-                vt3, kp3 = l1.vt_kp(kc, sizes["l3"])
-                vt4, kp4 = l1.vt_kp(kc, sizes["l4"])
-                st = l1.Stack(vt3, kp3, vt4, kp4, sizes["w3"], sizes["l3"], sizes["w4"], sizes["l4"])
-                vc = l1.vconst(kc, ib * 1e-6, sizes["wr"], sizes["l4"])
+                st, vc = l1.corner_stack(kc, sizes, ib * 1e-6)
                 dyn = vtc_figures(st, vc, kc["vref"], node_s_capacitance(sizes), C_X, SWING)
                 qs = l1.vtc_figures(st, vc, kc["vref"], kc["vref"], kc["vdd"])
                 qs_enob = f"{qs['enob']:.2f}" if qs["enob"] > -99 else "cliff"

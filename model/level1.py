@@ -151,14 +151,19 @@ def vconst(kit_corner, ibias, wr, l4):
     return vt4 + math.sqrt(2 * ibias / (kp4 * wr * 1e-6 / (l4 * 1e-6)))
 
 
+def corner_stack(kit_corner, sizes, ibias):
+    """One corner's stack at the given sizes (um) and its VCONST at bench current ibias (A)."""
+    vt3, kp3 = vt_kp(kit_corner, sizes["l3"])
+    vt4, kp4 = vt_kp(kit_corner, sizes["l4"])
+    st = Stack(vt3, kp3, vt4, kp4, sizes["w3"], sizes["l3"], sizes["w4"], sizes["l4"])
+    return st, vconst(kit_corner, ibias, sizes["wr"], sizes["l4"])
+
+
 def point(kit, sizes, ibias, vrg_ratio):
     """All corners at one design point. sizes: dict w3 l3 w4 l4 wr (um). Returns {corner: figures}."""
     out = {}
     for name, kc in kit.items():
-        vt3, kp3 = vt_kp(kc, sizes["l3"])
-        vt4, kp4 = vt_kp(kc, sizes["l4"])
-        st = Stack(vt3, kp3, vt4, kp4, sizes["w3"], sizes["l3"], sizes["w4"], sizes["l4"])
-        vc = vconst(kc, ibias, sizes["wr"], sizes["l4"])
+        st, vc = corner_stack(kc, sizes, ibias)
         f = vtc_figures(st, vc, kc["vref"], vrg_ratio * kc["vref"], kc["vdd"])
         f["vconst"] = vc
         out[name] = f
