@@ -3,17 +3,20 @@
 #   make cosim      Verilator library of the encoder for ngspice's d_cosim (build/cosim/encoder.so)
 #   make test       short tests of the measurement scripts and the model (pytest)
 #   make convert    one conversion run at typical (the main job): prints the bench's figures
+#   make layout     the VTC's layout from the kit's PCells (build/gds/vtc.gds)
 #   make signoff    the whole sign-off (signoff run) on every configuration in signoff/
 #   make kit        VT and KP of sg13_lv NMOS at the five corners (model/kit_vtkp.json, generated)
-#   make bias-scan  five-corner Level-1 scan of the VTC bias, with the PSP sweep at typical and its plot
+#   make bias-scan  five-corner Level-1 scan of the VTC bias, with PSP sweeps at five corners and three sizes
 #   make cpu        CPU seconds per conversion of the whole circuit (one thread), from the convert run
 SHELL := /bin/bash
 PYTHON ?= python3
 BUILD := build
 COSIM := $(BUILD)/cosim/encoder.so
+PYTHON_EXE ?= /opt/eda/bin/python3
+VTC_GDS := $(BUILD)/gds/vtc.gds
 RTL := rtl/encoder_cosim.sv rtl/encoder.sv
 
-.PHONY: all cosim test convert signoff kit bias-scan vtc-sweep cpu clean
+.PHONY: all cosim test convert layout vtc-picture signoff kit bias-scan vtc-sweep cpu clean
 
 all: cosim
 
@@ -31,10 +34,18 @@ cosim: $(COSIM)
 test:
 	$(PYTHON) -m pytest -q tools/tests model/tests
 
-convert: cosim
+convert: cosim layout
 	signoff sim signoff/tadc.toml convert --corner typical
 
-signoff: cosim
+layout: $(VTC_GDS)
+
+$(VTC_GDS): layout/vtc.py
+	$(PYTHON_EXE) layout/vtc.py
+
+vtc-picture: layout
+	$(PYTHON_EXE) layout/vtc.py --png doc/vtc_layout.png
+
+signoff: cosim layout
 	@set -e; for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml|signoff/scratch_*) continue;; esac; \
 	  echo "== signoff run $$cfg"; signoff run $$cfg; done
@@ -42,11 +53,16 @@ signoff: cosim
 kit:
 	$(PYTHON) model/extract.py
 
-vtc-sweep:
-	$(PYTHON) tools/blocksim.py typical benches/blocks/vtc_sweep.sp --out $(BUILD)/blocks/vtc_sweep
+# PSP sweeps of the VTC: three Vconst finger sizes at the five corners (run with make -j2)
+VTC_SWEEPS := $(foreach w,3 1.5 0.75,$(foreach c,typical slow fast slow_cold fast_hot,$(BUILD)/blocks/vtc_sweep/sweep_w$(w).$(c)/vtc_sweep.txt))
+
+vtc-sweep: $(VTC_SWEEPS)
+
+$(BUILD)/blocks/vtc_sweep/sweep_w%/vtc_sweep.txt: benches/blocks/vtc_sweep.sp cells/vtc.sp cells/vdl_cell.sp
+	$(PYTHON) tools/blocksim.py $(subst .,,$(suffix $*)) benches/blocks/vtc_sweep.sp --param w4u=$(basename $*)u --param l4=$(basename $*)u --out $(@D)
 
 bias-scan: vtc-sweep
-	$(PYTHON) model/scan.py --plot --psp $(BUILD)/blocks/vtc_sweep/vtc_sweep.txt
+	$(PYTHON) model/scan.py --plot --runs $(BUILD)/blocks/vtc_sweep
 
 cpu: cosim
 	$(PYTHON) tools/cpu_per_conversion.py

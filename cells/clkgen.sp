@@ -1,33 +1,44 @@
 * clkgen: converter clocks, CLKS self-timed from the line's last taps
 .subckt clkgen CLK VDB P15 N15 CLKV CLKS VDD VSS
 * receiver
-XRP   CKB  CLK  VDD VDD sg13_lv_pmos w=6u l=0.13u      ; receiver of the bench clock
-XRN   CKB  CLK  VSS VSS sg13_lv_nmos w=3u l=0.13u
+XRP   CKB  CLK  VDD VDD sg13_lv_pmos w=2u l=0.13u      ; receiver of the bench clock
+XRN   CKB  CLK  VSS VSS sg13_lv_nmos w=8u l=0.13u      ; switches low in CLK's swing: a 300 ps edge costs little
 
 * CLKS rises a fixed delay after the first of the last taps (P15, N15) rises. The latest tie of any
 * arbiter is the tie at arbiter 15, where that first tap is also the later one, so the sense
 * amplifiers' setup is that delay at every corner and input, whatever the line's latency.
-* DONEB = NOT((P15 or N15) and EN), EN = ARM and CLKV: low once either last tap has risen, if armed,
-* until CLKV falls. Each tap drives one NMOS and two PMOS, one at each place of the two mirrored
-* PMOS stacks, so P15 and N15 see equal loads (review R8).
+* tap latch: SB = NOT((P15 or N15) and (EN or (S and CLKVB))), EN = ARM and CLKV. Set by the first last
+* tap while armed; held while CLKV is low and a last tap is high; cleared once both last taps are low
+* or CLKV rises, and so low at DC, where CLK is low and the line at rest. Each tap drives one NMOS
+* and two PMOS, one at each place of the two mirrored PMOS stacks, so P15 and N15 see equal loads
+* (review R8).
 XEP1  ENB  ARM  VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XEP2  ENB  CLKV VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XEN1  ENB  ARM  EN1 VSS sg13_lv_nmos w=0.5u l=0.13u
 XEN2  EN1  CLKV VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XEIP  EN   ENB  VDD VDD sg13_lv_pmos w=1u l=0.13u
+XEIP  EN   ENB  VDD VDD sg13_lv_pmos w=2u l=0.13u      ; drives XTN3
 XEIN  EN   ENB  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XDN1  DONEB P15 DN1 VSS sg13_lv_nmos w=1u l=0.13u      ; about 2 fF on each last tap beside its arbiter
-XDN2  DONEB N15 DN1 VSS sg13_lv_nmos w=1u l=0.13u
-XDN3  DN1  EN   VSS VSS sg13_lv_nmos w=2u l=0.13u
-XDP1  DONEB EN  VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XDP2  DONEB P15 DP1 VDD sg13_lv_pmos w=0.3u l=0.13u    ; stack 1: P15 at the output
-XDP3  DP1  N15  VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XDP4  DONEB N15 DP2 VDD sg13_lv_pmos w=0.3u l=0.13u    ; stack 2: N15 at the output
-XDP5  DP2  P15  VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XTN1  SB   P15  TN  VSS sg13_lv_nmos w=2u l=0.13u      ; about 3 fF on each last tap beside its arbiter
+XTN2  SB   N15  TN  VSS sg13_lv_nmos w=2u l=0.13u
+XTN3  TN   EN   VSS VSS sg13_lv_nmos w=4u l=0.13u      ; SB drives the RC: 52 ps less setup at slow than at half width
+XTN4  TN   S    TH  VSS sg13_lv_nmos w=0.5u l=0.13u    ; hold
+XTN5  TH   CLKVB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XTP1  SB   P15  TP1 VDD sg13_lv_pmos w=0.3u l=0.13u    ; stack 1: P15 at the output
+XTP2  TP1  N15  VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XTP3  SB   N15  TP2 VDD sg13_lv_pmos w=0.3u l=0.13u    ; stack 2: N15 at the output
+XTP4  TP2  P15  VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XTP5  SB   EN   TP3 VDD sg13_lv_pmos w=1u l=0.13u      ; clears the hold as CLKV rises
+XTP6  TP3  S    VDD VDD sg13_lv_pmos w=1u l=0.13u
+XTP7  TP3  CLKVB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XSIP  S    SB   VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XSIN  S    SB   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* setup delay: an RC of the kit's poly resistor and CLKSI's gates on DD, whose delay moves less
-* over the corners than a gate's
-XDR   DONEB DD  VSS rppd w=0.5u l=9u                   ; about 5 kohm
+* setup delay: an RC of the kit's poly resistor and the CLKS driver's gates, whose delay moves less
+* over the corners than a gate's, with one gate before it and one after it. Each stage between costs
+* about 100 ps at slow, so the RC drives the CLKS driver directly.
+XDR   SB   DD   VSS rppd w=0.5u l=6.3u                 ; about 3.5 kohm: setup about 170 ps at fast
+XS2P  CLKS DD   VDD VDD sg13_lv_pmos w=12u l=0.13u     ; about 100 fF of CLKS load
+XS2N  CLKS DD   VSS VSS sg13_lv_nmos w=6u l=0.13u
 
 * ARM = NOT((P15 or N15) and (ARMB or CLKVB)): set once both last taps are low, cleared when CLKV
 * falls. It allows one CLKS per conversion: the taps of a conversion may still be high at the next
@@ -43,33 +54,45 @@ XMP4  MP2  CLKVB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMIP  ARMB ARM  VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMIN  ARMB ARM  VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* CLKSI = NOT(DD and (CLKSB or CLKV)) = DONE or (CLKSI and not CLKV): CLKS stays high until CLKV rises
-XSP1  CLKSI DD   VDD VDD sg13_lv_pmos w=2u l=0.13u
-XSP2  CLKSI CLKSB SP VDD sg13_lv_pmos w=0.5u l=0.13u
-XSP3  SP   CLKV VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XSN1  CLKSI DD   SN  VSS sg13_lv_nmos w=2u l=0.13u
-XSN2  SN   CLKSB VSS VSS sg13_lv_nmos w=1u l=0.13u
-XSN3  SN   CLKV VSS VSS sg13_lv_nmos w=2u l=0.13u
-* CLKS buffer: to 15 sense-amplifier clock inputs and the CLKS wire
-XS1P  CLKSB CLKSI VDD VDD sg13_lv_pmos w=4u l=0.13u
-XS1N  CLKSB CLKSI VSS VSS sg13_lv_nmos w=2u l=0.13u
-XS2P  CLKS CLKSB VDD VDD sg13_lv_pmos w=12u l=0.13u    ; about 100 fF of CLKS load
-XS2N  CLKS CLKSB VSS VSS sg13_lv_nmos w=6u l=0.13u
-
-* FIRED = NOT(DONEB and (FIREDB or CKB)) = DONE or (FIRED and CLK). It takes DONEB ahead of the
-* RC: the taps of arbiter 1 fall about 1 ns after CLKV at slow and 0.3 ns at fast, so CLKV may fall
-* before CLKS rises, and the line starts its reset earlier. DONE ends three gates after CLKV falls
-* (through EN), so FIRED lets go then when CLK is already low.
-XFN1  FIRED DONEB FN VSS sg13_lv_nmos w=1u l=0.13u
-XFN3  FN   FIREDB VSS VSS sg13_lv_nmos w=1u l=0.13u
+* FIRED = (S and EN) or (CLK and (FIRED or not ENDED)). It takes SB ahead of the RC: the taps of
+* arbiter 1 fall about 1 ns after CLKV at slow and 0.3 ns at fast, so CLKV may fall before CLKS rises,
+* and the line starts its reset earlier. S and EN ends as CLKV falls (through ENB), so FIRED lets go
+* then when CLK is already low.
+XFN1  FIRED SB  FN  VSS sg13_lv_nmos w=1u l=0.13u
+XFN2  FIRED ENB FN  VSS sg13_lv_nmos w=1u l=0.13u
+XFN3  FN   FIREDB FN2 VSS sg13_lv_nmos w=1u l=0.13u
+XFN5  FN2  ENDED VSS VSS sg13_lv_nmos w=1u l=0.13u
 XFN4  FN   CKB  VSS VSS sg13_lv_nmos w=1u l=0.13u
-XFP1  FIRED DONEB VDD VDD sg13_lv_pmos w=1u l=0.13u    ; FIRED drives CLKV's falling edge
-XFP3  FIRED FIREDB FP2 VDD sg13_lv_pmos w=1u l=0.13u
-XFP4  FP2  CKB  VDD VDD sg13_lv_pmos w=1u l=0.13u
+XFP1  FIRED SB  FP1 VDD sg13_lv_pmos w=2u l=0.13u      ; FIRED drives CLKV's falling edge
+XFP2  FP1  ENB  VDD VDD sg13_lv_pmos w=2u l=0.13u
+XFP3  FIRED CKB FP2 VDD sg13_lv_pmos w=1u l=0.13u
+XFP4  FP2  FIREDB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XFP5  FP2  ENDED VDD VDD sg13_lv_pmos w=1u l=0.13u     ; one forced precharge: CLK rose on a conversion not ended
 XFIP  FIREDB FIRED VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XFIN  FIREDB FIRED VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XFDP  FIREDD FIREDB VDD VDD sg13_lv_pmos w=3u l=0.13u  ; drives CLKV's rising-edge PMOS
 XFDN  FIREDD FIREDB VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+
+* recovery (review K1): ENDED = FIREDD or S or (ARM and CLKVB) or (ENDED and CLK). Low while CLK is
+* low and CLKV high with no tap latched (a conversion waiting for its taps); high once it fired, or
+* with an armed line at rest, so high at DC, where its hold is open. A conversion that never fired
+* (a last tap that never fell, so ARM was never set) reaches the next CLK rise with ENDED low, and
+* FIRED then holds CLKV low for that whole period: one full precharge, after which the line is at
+* rest and ARM is set.
+XDN1  ENDEDB FIREDD VSS VSS sg13_lv_nmos w=1u l=0.13u
+XDN2  ENDEDB S    VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XDN3  ENDEDB ARM  DN1 VSS sg13_lv_nmos w=0.5u l=0.13u
+XDN4  DN1  CLKVB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XDN5  ENDEDB ENDED DN2 VSS sg13_lv_nmos w=0.5u l=0.13u
+XDN6  DN2  CLK  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XDP1  ENDEDB FIREDD DP1 VDD sg13_lv_pmos w=1u l=0.13u
+XDP2  DP1  S    DP2 VDD sg13_lv_pmos w=1u l=0.13u
+XDP3  DP2  ARM  DP3 VDD sg13_lv_pmos w=1u l=0.13u
+XDP4  DP2  CLKVB DP3 VDD sg13_lv_pmos w=1u l=0.13u
+XDP5  DP3  ENDED VDD VDD sg13_lv_pmos w=1u l=0.13u
+XDP6  DP3  CLK  VDD VDD sg13_lv_pmos w=1u l=0.13u
+XDIP  ENDED ENDEDB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XDIN  ENDED ENDEDB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * hold timer: after CLK falls, XH (falling at twice the VDB diode's current) holds CLKV high until
 * FIRED ends it, which FIRED does first at 45 % duty and every corner; FIRED grounds XH, so CLKV
@@ -93,11 +116,7 @@ XVP3  CLKV FIREDD VP VDD sg13_lv_pmos w=10u l=0.13u    ; in series with XVP1 on 
 XVN1  CLKV CKB  VN  VSS sg13_lv_nmos w=1.5u l=0.13u    ; CLK low and (timer out or CLKV low); it ends
 XVN2  VN   XH1  VSS VSS sg13_lv_nmos w=1.5u l=0.13u    ; CLKV's fall once FIRED lets go
 XVN4  VN   CLKVB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XVN3  CLKV FIRED VSS VSS sg13_lv_nmos w=3u l=0.13u     ; CLKV's fall, two gates after DONEB
+XVN3  CLKV FIRED VSS VSS sg13_lv_nmos w=3u l=0.13u     ; CLKV's fall, two gates after SB
 XVIP  CLKVB CLKV VDD VDD sg13_lv_pmos w=0.6u l=0.13u   ; CLKV inverted
 XVIN  CLKVB CLKV VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* hint for the operating point (CLK low, precharge, armed, nothing fired): without it the whole
-* converter's operating point at slow_cold failed in gmin and source stepping
-.nodeset v(CKB)=1 v(CLKV)=0 v(CLKVB)=1 v(FIRED)=0 v(FIREDB)=1 v(FIREDD)=0 v(XH)=0 v(XH1)=1
-.nodeset v(ARM)=1 v(ARMB)=0 v(EN)=0 v(ENB)=1 v(DONEB)=1 v(DD)=1 v(CLKSI)=0 v(CLKSB)=1 v(CLKS)=0
 .ends clkgen

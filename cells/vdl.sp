@@ -28,11 +28,12 @@
 * With them t(N8) - t(P8) at dt = 0 is -0.34 ps (wide) and +0.27 ps (narrow) at typical, tau 17.5
 * and 8.8 ps (benches/blocks/vdl_line.sp, schematic). The offset spans 6.99 to 7.46 tau (wide) and
 * 6.94 to 7.20 tau (narrow) over the five corners, highest at fast_hot and slow (vdl_centre).
-* XP1 is a single vdl_cell's, so X resets more slowly here: the low phase reaches N15 about 0.1 ns
-* later than with the cell at its single width.
+* XP1 resets X with its 28 load units within the CLKV low phase at slow (memory bench): at a
+* single vdl_cell's width X was still 0.2 to 0.5 V short of VDD at the next CLK rise there, by an
+* amount that followed the previous sample.
 
 .subckt vdl_ofs IN OUT ENA ENW VDB VDD VSS
-XP1 X   IN  VDD VDD sg13_lv_pmos w=1.8u l=0.13u        ; as vdl_cell
+XP1 X   IN  VDD VDD sg13_lv_pmos w=5.4u l=0.13u        ; three vdl_cell resets: X and its units back at VDD before the next sample
 XN1A X  IN  M   VSS sg13_lv_nmos w=1.5u l=0.13u        ; two vdl_cell switches: two draws of L, whose mismatch no width averages
 XN1B X  IN  M   VSS sg13_lv_nmos w=1.5u l=0.13u
 XS  M   VDB VSS VSS sg13_lv_nmos w=90u l=0.3u ng=90    ; two vdl_cell starving devices: W*L 27 um2

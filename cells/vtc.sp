@@ -21,9 +21,9 @@
 * error / ((VDD - trip) * gm/I), about / 2), so its devices are sized for matching, not speed.
 *
 * Bias (architecture, section 5): VCONST comes from IBIAS through a diode-connected copy of one
-* M4 finger (same L), so the ratio of M4's saturation current to IBIAS is nf4 (fingers per
-* half) over nfr (replica fingers). IBIAS and nf4 are the knobs of the five-corner bias scan.
-* At IBIAS 20 uA, nf4 4 the stack is on the plateau side (typical: VCONST 0.56 V, M4 in
+* M4 finger (same L), so M4's saturation current is 4 x IBIAS per half (four fingers over one).
+* IBIAS and the finger size are the knobs of the five-corner bias scan.
+* At IBIAS 20 uA the stack is on the plateau side (typical: VCONST 0.56 V, M4 in
 * triode, DC stack current 33 uA at VREF with X at 0.8 V, gm/I of the stack 3.3 /V).
 * Within one ramp the stack does not reach its DC state: node S starts at VSS and carries
 * about 0.25 pF (mostly M4's channel to its decoupled gate), so it rises only 0.06 V by the
@@ -43,12 +43,14 @@
 * The rest is supply: at 1.08 V G falls 22 % and tau rises 10 % at the same I(VDB), because the
 * delay cell's current is set partly by its input switch, whose gate is at VDD.
 *
-* Parameters: nf4 = Vconst fingers per half, w4u/l4 = Vconst unit finger (also the replica
-* diode's finger), nfr = replica diode fingers.
-.subckt vtc CLKV VINP VINN VREF IBIAS VCONST VDB OUTP OUTN VDD VSS nf4=4 w4u=3u l4=3u nfr=1
+* Matched devices are drawn finger by finger (layout/vtc.py), and each finger is its own instance
+* here, so that each one gets its own mismatch draw.
+*
+* Parameters: w4u/l4 = Vconst unit finger, four a half (also the replica diode's finger).
+.subckt vtc CLKV VINP VINN VREF IBIAS VCONST VDB OUTP OUTN VDD VSS w4u=3u l4=3u
 
 * ---- Vconst replica --------------------------------------------------------------------------
-XMVR  IBIAS IBIAS VSS VSS sg13_lv_nmos w={nfr*w4u} l={l4} ng={nfr}  ; diode copy of the M4 finger: VCONST = VGS at IBIAS/nfr per finger
+XMVR  IBIAS IBIAS VSS VSS sg13_lv_nmos w={w4u} l={l4}              ; diode copy of the M4 finger: VCONST = VGS at IBIAS per finger
 XRVC  IBIAS VCONST VSS rppd w=0.5u l=20u                            ; about 10 kohm: with the cap below, keeps each half's M4 kickback off the diode
 XCVC  VSS VCONST VSS VSS sg13_lv_nmos w=20u l=2.5u ng=4             ; MOS decoupling, 50 um2, about 0.6 pF in inversion (VCONST > VT), beside 1.4 pF of M4 gates
 
@@ -60,7 +62,8 @@ XRGT  VREF VRG VSS rppd w=0.5u l=48u                                ; divider to
 XRGB  VRG VSS VSS rppd w=0.5u l=288u                                ; divider bottom
 XMCKR DR VDD AR VSS sg13_lv_nmos w=0.75u l=0.5u                     ; half-size copy of the clock device, held on
 XMINR AR VRG SR VSS sg13_lv_nmos w=1.2u l=1.85u                     ; half-size copy of the input device, gate at VRG: 10.5 uA at typical
-XMCSR SR VCONST VSS VSS sg13_lv_nmos w={nf4*w4u/2} l={l4} ng={nf4/2} ; half the Vconst device's fingers
+XMCSR1 SR VCONST VSS VSS sg13_lv_nmos w={w4u} l={l4}              ; half the Vconst device's fingers
+XMCSR2 SR VCONST VSS VSS sg13_lv_nmos w={w4u} l={l4}
 XMCC  DR VCONST VSS VSS sg13_lv_nmos w={w4u/2} l={l4}              ; half a Vconst finger: IBIAS/2, the corner-steady half of the mirror input
 XMPR1 DR DR VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2                   ; mirror input: drain at 0.66 V (X mid-ramp), 20.5 uA at typical
 XMPR2 DB0 DR VDD VDD sg13_lv_pmos w=3.5u l=0.5u ng=1                ; mirror output: 3.5/8 by size, about 0.49 with its higher VSD: 10 uA at typical
@@ -90,28 +93,40 @@ XMRN  OUTN CLKVB VSS VSS sg13_lv_nmos w=1u l=0.13u
 * ---- Half-cell P (VINP -> OUTP) ---------------------------------------------------------------
 XMPCP XP CLKVD VDD VDD sg13_lv_pmos w=1.5u l=0.13u                   ; unstarved precharge: X to VDD within ~0.2 ns
 XMCKP XP CLKVD AP VSS sg13_lv_nmos w=1.5u l=0.5u                     ; clock device (top of the stack, see above): long, a steady cascode
-XMINP AP VINP SP VSS sg13_lv_nmos w=2.4u l=1.85u                    ; input device: W*L 4.4 um2, pair 3-sigma 7.9 mV from VT
-XMCSP SP VCONST VSS VSS sg13_lv_nmos w={nf4*w4u} l={l4} ng={nf4}    ; Vconst device: W*L 36 um2 at nf4 4, pair 3-sigma 2.8 mV x its offset gain
+* The input fingers are 0.62u, not 2.4u / 4: four 0.6u fingers carry 4.4 % less than one 2.4u finger at
+* the same bias (narrow channel), which raised G by 4.6 % and d0 by 12 ps (vtc_inl, typical, schematic).
+XMINP1 AP VINP SP VSS sg13_lv_nmos w=0.62u l=1.85u                  ; input device, four fingers: W*L 4.6 um2, pair 3-sigma 7.7 mV from VT
+XMINP2 AP VINP SP VSS sg13_lv_nmos w=0.62u l=1.85u
+XMINP3 AP VINP SP VSS sg13_lv_nmos w=0.62u l=1.85u
+XMINP4 AP VINP SP VSS sg13_lv_nmos w=0.62u l=1.85u
+XMCSP1 SP VCONST VSS VSS sg13_lv_nmos w={w4u} l={l4}               ; Vconst device, four fingers: W*L 36 um2 at 3u x 3u, pair 3-sigma 2.8 mV x its offset gain
+XMCSP2 SP VCONST VSS VSS sg13_lv_nmos w={w4u} l={l4}
+XMCSP3 SP VCONST VSS VSS sg13_lv_nmos w={w4u} l={l4}
+XMCSP4 SP VCONST VSS VSS sg13_lv_nmos w={w4u} l={l4}
 XMSRP SP CLKVB VSS VSS sg13_lv_nmos w=2u l=0.13u                    ; S reset in precharge: wide, S carries 0.25 pF; its drain is small beside that
 XMARP AP CLKVB VSS VSS sg13_lv_nmos w=0.3u l=0.13u                  ; A reset: feeds M3's long channel from both ends; small, A is the cascode node
 XMHP  XP OUTP HP VSS sg13_lv_nmos w=1.5u l=0.13u                    ; discharge helper: pulls X to VSS once OUT is high, ending the stack current
 XMHFP HP CLKVD VSS VSS sg13_lv_nmos w=1.5u l=0.13u                   ; helper foot: off in precharge, so the helper never fights the PMOS
-XCXP  VSS XP VSS VSS sg13_lv_nmos w=0.3u l=0.175u                   ; trim of X (about 40 fF, mostly the output inverter): centres the code gain between typical and slow; near its smallest size
-Cw_xp XP VSS 1.5f                                                   ; estimated wire load: node X, ~8 um
+XCXP  VSS XP VSS VSS sg13_lv_nmos w=0.6u l=0.5u                    ; trim of X, on the extracted VTC: G 1.77 ps/mV at typical (1.50 at 0.3u x 0.175u), code gain near 1
 XMOPP OUTP XP VDD VDD sg13_lv_pmos w=6u l=0.25u                     ; output inverter, information edge: W*L 1.5 um2 for trip matching, W/L 24 to drive a vdl_cell input plus wire
 XMONP OUTP XP VSS VSS sg13_lv_nmos w=1.4u l=0.5u                    ; output inverter pull-down: W*L 0.7 um2 for trip matching, holds OUT low during the ramp
 
 * ---- Half-cell N (VINN -> OUTN), identical --------------------------------------------------
 XMPCN XN CLKVD VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 XMCKN XN CLKVD AN VSS sg13_lv_nmos w=1.5u l=0.5u
-XMINN AN VINN SN VSS sg13_lv_nmos w=2.4u l=1.85u
-XMCSN SN VCONST VSS VSS sg13_lv_nmos w={nf4*w4u} l={l4} ng={nf4}
+XMINN1 AN VINN SN VSS sg13_lv_nmos w=0.62u l=1.85u
+XMINN2 AN VINN SN VSS sg13_lv_nmos w=0.62u l=1.85u
+XMINN3 AN VINN SN VSS sg13_lv_nmos w=0.62u l=1.85u
+XMINN4 AN VINN SN VSS sg13_lv_nmos w=0.62u l=1.85u
+XMCSN1 SN VCONST VSS VSS sg13_lv_nmos w={w4u} l={l4}
+XMCSN2 SN VCONST VSS VSS sg13_lv_nmos w={w4u} l={l4}
+XMCSN3 SN VCONST VSS VSS sg13_lv_nmos w={w4u} l={l4}
+XMCSN4 SN VCONST VSS VSS sg13_lv_nmos w={w4u} l={l4}
 XMSRN SN CLKVB VSS VSS sg13_lv_nmos w=2u l=0.13u
 XMARN AN CLKVB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMHN  XN OUTN HN VSS sg13_lv_nmos w=1.5u l=0.13u
 XMHFN HN CLKVD VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-XCXN  VSS XN VSS VSS sg13_lv_nmos w=0.3u l=0.175u
-Cw_xn XN VSS 1.5f                                                   ; estimated wire load: node X, ~8 um
+XCXN  VSS XN VSS VSS sg13_lv_nmos w=0.6u l=0.5u
 XMOPN OUTN XN VDD VDD sg13_lv_pmos w=6u l=0.25u
 XMONN OUTN XN VSS VSS sg13_lv_nmos w=1.4u l=0.5u
 .ends vtc

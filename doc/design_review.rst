@@ -123,7 +123,9 @@ of the schematic.
      - ``cells/vtc.sp``: NMOS resets on S (2u) and A (0.3u) on CLKVB during precharge; the stack
        is clocked from CLKVD, one gate later, so the resets are off before the clock device
        conducts. The VTC alone moves its 7-to-8 transition by at most 0.012 mV between previous
-       samples of +120 and -120 mV (vtc_memory, five corners).
+       samples of +120 and -120 mV (vtc_memory, five corners). At slow the converter still moved
+       it 0.124 LSB: the offset cells' node X, with its 28 load units, was not back at VDD at the
+       next CLK rise; ``cells/vdl.sp``: the offset cell's reset PMOS at three cells' width.
      - Project row ``memory`` (memory bench, five corners); the gain bench against the ramp's
        transitions in README.
    * - S2
@@ -177,8 +179,11 @@ of the schematic.
      - major
      - ``model/dynamic.py``: Level-1 with the charge of S (backward Euler on S and X), which
        reproduces the quasi-static delay as C_S goes to zero and the input device alone as C_S
-       grows. The PSP sweeps at five corners and three Vconst-device sizes are not run yet.
-     - signoff/pending (``technique-psp``).
+       grows. PSP sweeps at five corners, three Vconst-device sizes (36, 9 and 2.25 um2 a half)
+       and five to eight bench currents: the design size has no peak and no cliff at any corner;
+       the smaller sizes peak at the slow corners once S settles, but put d0 past what the
+       timing allows at fast. The design point stays (IBIAS 20 uA, 4 x 3u / 3u).
+     - ``doc/bias_point.md`` with its plots (``make bias-scan``, outside CI).
    * - S9
      - CI time 57 to 81 minutes before stages 2 and 3.
      - major
@@ -252,19 +257,24 @@ review.
        input that brings tap 15 about 0.5 ns earlier than in the conversion before (the input
        common mode 0.15 to 0.2 V low for one conversion) can stop the converter.
      - major
-     - Not fixed. A timer from the CLKV rise was tried: at slow it must outlast the latest DONE
-       (about 3.1 ns) and still release before the next CLK rise, which left about 0.15 ns
-       against a 0.44 ns spread between slow and slow_cold (doc/failures.md). Next: force one
-       precharge at the CLK rise when FIRED is low and a last tap is high.
-     - signoff/pending (``clock-recovery``).
+     - ``cells/clkgen.sp``: a recovery gate. ENDED = FIREDD or S or (ARM and CLKVB) or (ENDED and
+       CLK); a CLK rise on a conversion that never fired holds CLKV low for one whole period, a
+       forced precharge. A timer from the CLKV rise was tried first and left no window at slow
+       (doc/failures.md). clkgen_miss (a last tap held high through one CLK rise, slow, 45 and
+       55 % duty): CLKV falls 474 to 477 ps after the CLK rise, the precharge lasts 3.61 ns and
+       the next conversion is normal; the cell without the gate fails it.
+     - ``benches/blocks/clkgen_miss.sp`` (outside CI).
    * - K2
      - The setup delay from the first tap 15 to CLKS is 173 ps at fast and 357 ps at slow: T
        settles 295.5 ps before the encoder's edge at slow (row 300 ps), and an input common mode
        10 mV below VREF costs about 20 ps more.
      - major
-     - Not fixed. A wider detector with a larger rppd was tried: the RC is only 45 to 60 ps of
-       the delay, the gates after it set the rest (clkgen_t), and the wider detector lost
-       conversions at slow. The gates after the RC must be rebuilt.
+     - ``cells/clkgen.sp`` rebuilt: a tap latch (set by the first last tap while armed, low at
+       DC, so the cell needs no operating-point hint), then the rppd (3.5 kohm), then the CLKS
+       driver directly; the receiver skewed (2u / 8u) so that a 300 ps edge costs 40 ps, not 63.
+       Setup 170 ps at fast and 286 ps at slow (was 173 / 357, clkgen_t). Settle margin at slow
+       345.2 ps with the VTC's schematic, but 277.5 ps with the drawn VTC, whose d0 is larger
+       (timing bench, signoff sim at slow).
      - Rows ``settle_margin`` and ``settle_margin_duty`` (signoff/pending).
    * - K3
      - The changed timing is not fully covered: no row on the earliest loss (printed as
@@ -272,5 +282,8 @@ review.
        mode or missed-DONE case; the 300 ps edges were not run.
      - minor
      - The duty rows now run with 300 ps edges at slow and slow_cold; hold_margin_ps is printed
-       (363 ps at fast to 808 ps at slow, timing bench). The other cases are not added yet.
-     - Timing bench; signoff/pending (``clock-recovery``, ``clock-duty-fast``).
+       (363 ps at fast to 808 ps at slow, timing bench; 319 ps at fast with the rebuilt clkgen).
+       The missed-DONE case is a block bench (clkgen_miss, K1). The other cases are not added
+       yet. The 124.4 ps tie margin once read at fast with a 55 % clock was the bench's aim
+       landing off a tie (a 63.7 ps split); real ties give 169.7 to 174.4 ps there.
+     - Timing bench; signoff/pending (``timing-tie-aim``).

@@ -38,12 +38,14 @@ def _i4(stack, vc, vs):
     return stack.b4 * (vov4 * vs_t - 0.5 * vs_t ** 2)
 
 
-def ramp_delays(stack, vins, vc, c_s, c_x, swing, step=0.5e-12, t_max=20e-9):
-    """Delay (s) for X to fall by `swing` volts, one per gate voltage in vins (numpy array)."""
+def ramp_delays(stack, vins, vc, c_s, c_x, swing, step=0.5e-12, t_max=20e-9, with_vs=False):
+    """Delay (s) for X to fall by `swing` volts, one per gate voltage in vins (numpy array); with
+    with_vs, also VS at that moment."""
     vins = np.asarray(vins, dtype=float)
     vs = np.zeros_like(vins)
     charge = np.zeros_like(vins)              # charge drawn from X, C_X times its fall
     delay = np.full_like(vins, np.nan)
+    vs_trip = np.full_like(vins, np.nan)
     q_end = c_x * swing
     t = 0.0
     while t < t_max and np.isnan(delay).any():
@@ -60,11 +62,21 @@ def ramp_delays(stack, vins, vc, c_s, c_x, swing, step=0.5e-12, t_max=20e-9):
         crossed = np.isnan(delay) & (q_next >= q_end)
         frac = np.where(i3 > 0, (q_end - charge) / np.maximum(i3 * step, 1e-30), 0.0)
         delay = np.where(crossed, t + frac * step, delay)
+        vs_trip = np.where(crossed, vs, vs_trip)
         charge = q_next
         t += step
     if np.isnan(delay).any():
         raise ValueError("X never reached the trip point: the stack carries no current")
-    return delay
+    return (delay, vs_trip) if with_vs else delay
+
+
+def settled_fraction(stack, vin, vc, c_s, c_x, swing):
+    """VS at the trip over its DC value at the same gate voltages: 1 when S settles within the ramp."""
+    vs_dc = stack.source_voltage(vin, vc)
+    if vs_dc <= 0:
+        raise ValueError("the stack carries no current at these gate voltages")
+    _, vs = ramp_delays(stack, np.array([vin]), vc, c_s, c_x, swing, with_vs=True)
+    return float(vs[0]) / vs_dc
 
 
 def vtc_figures(stack, vc, vref, c_s, c_x, swing):
@@ -92,7 +104,8 @@ SWING = 0.6                   # X falls from VDD to about the output inverter's 
 
 def main():
     kit = l1.load_kit()
-    print("ENOB of dt for a +-80 mV sine, dynamic / quasi-static Level-1 (model), and d0 (ns)")
+    print("ENOB of dt for a +-80 mV sine, dynamic / quasi-static Level-1 (model), d0 (ns) and VS at the trip "
+          "over its DC value (S)")
     for label, sizes in SIZES.items():
         for ib in IBIAS_UA:
             cells = []
@@ -101,7 +114,8 @@ def main():
                 dyn = vtc_figures(st, vc, kc["vref"], node_s_capacitance(sizes), C_X, SWING)
                 qs = l1.vtc_figures(st, vc, kc["vref"], kc["vref"], kc["vdd"])
                 qs_enob = f"{qs['enob']:.2f}" if qs["enob"] > -99 else "cliff"
-                cells.append(f"{name} {dyn['enob']:.2f}/{qs_enob} d0 {dyn['d0'] * 1e9:.2f}")
+                settled = settled_fraction(st, kc["vref"], vc, node_s_capacitance(sizes), C_X, SWING)
+                cells.append(f"{name} {dyn['enob']:.2f}/{qs_enob} d0 {dyn['d0'] * 1e9:.2f} S {settled:.2f}")
             print(f"M4 {label} um, IBIAS {ib} uA: " + ", ".join(cells), flush=True)
     return 0
 

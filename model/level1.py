@@ -73,14 +73,23 @@ class Stack:
 
     def current(self, vin, vc):
         """Stack current (A) at gate voltages vin (M3) and vc (M4)."""
+        return self.operating_point(vin, vc)[0]
+
+    def source_voltage(self, vin, vc):
+        """DC voltage (V) of node S, between M3 and M4."""
+        return self.operating_point(vin, vc)[1]
+
+    def operating_point(self, vin, vc):
+        """Stack current (A) and VS (V) at gate voltages vin (M3) and vc (M4)."""
         vov4 = vc - self.vt4
         if vov4 <= 0 or vin - self.vt3 <= 0:
-            return 0.0
+            return 0.0, 0.0
         isat4 = 0.5 * self.b4 * vov4 ** 2
         vs_edge = min(vov4, vin - self.vt3)           # M4's saturation edge, or M3 off
         i3_edge = 0.5 * self.b3 * (vin - vs_edge - self.vt3) ** 2
         if vs_edge >= vov4 and i3_edge >= isat4:
-            return isat4                               # M4 saturated: it sets the current
+            # M4 saturated: it sets the current, and M3 sets VS
+            return isat4, vin - self.vt3 - math.sqrt(2 * isat4 / self.b3)
         lo, hi = 0.0, vs_edge                          # I3(VS) falls, I4(VS) rises: bisect on VS
         for _ in range(80):
             vs = 0.5 * (lo + hi)
@@ -91,7 +100,7 @@ class Stack:
             else:
                 hi = vs
         vs = 0.5 * (lo + hi)
-        return self.b4 * (vov4 * vs - 0.5 * vs * vs)
+        return self.b4 * (vov4 * vs - 0.5 * vs * vs), vs
 
     def saturation_vin(self, vc):
         """Lowest VIN at which M4 saturates (M3 still saturated): I3(VS = VC - VT4) = Isat4."""

@@ -7,8 +7,10 @@ parameters in front of it, copies the kit's .spiceinit (the OSDI models) into th
 ngspice there (one thread: the deck sets num_threads). It is for characterisation runs (make
 targets); the sign-off itself runs the converter's benches through `signoff`.
 
-Usage: blocksim.py CORNER DECK [--out DIR] [--param NAME=VALUE ...]
+Usage: blocksim.py CORNER DECK [--out DIR] [--param NAME=VALUE ...] [--corners FILE]
 A --param line goes after the deck's own lines, and the last definition of a parameter wins.
+--corners reads the corner from another file's [[corner]] table (the crossed corners) in place of
+the locked limits.
 Exits non-zero if ngspice fails or reports an error.
 """
 import argparse
@@ -53,12 +55,13 @@ def main(argv=None):
     ap.add_argument("deck")
     ap.add_argument("--out", default=None)
     ap.add_argument("--param", action="append", default=[], metavar="NAME=VALUE")
+    ap.add_argument("--corners", default=None, metavar="FILE")
     args = ap.parse_args(argv)
     for p in args.param:
         if "=" not in p or not p.split("=", 1)[0].isidentifier():
             print(f"blocksim: --param takes NAME=VALUE, got {p}", file=sys.stderr)
             return 2
-    corners = {c["name"]: c for c in kc.load_corners()}
+    corners = {c["name"]: c for c in (kc.load_corners(args.corners) if args.corners else kc.load_corners())}
     if args.corner not in corners:
         print(f"blocksim: unknown corner {args.corner} (have {', '.join(corners)})", file=sys.stderr)
         return 2

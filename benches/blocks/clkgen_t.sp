@@ -79,7 +79,7 @@ Cw_t15 t15 0 3f ; estimated wire load
 set num_threads=1
 option trtol=1 method=gear reltol=1e-4
 save v(vdd) v(clk) v(clkv) v(clks) v(p15) v(n15) v(t15) i(vddc)
-tran 2p 13.2n
+tran 2p 14n
 * control vectors are named m_* so that none hides a node voltage
 let m_bad = 0
 meas tran m_vsup avg v(vdd) from=0.1n to=0.2n > /dev/null
@@ -99,7 +99,7 @@ meas tran m_ckr when v(clk)=m_vh rise=1 from=8.3n to=8.7n > /dev/null
 meas tran m_vr when v(clkv)=m_vh rise=1 from=8.5n to=12.5n > /dev/null
 meas tran m_vf when v(clkv)=m_vh fall=1 from=8.5n to=12.5n > /dev/null
 meas tran m_sr when v(clks)=m_vh rise=1 from=8.5n to=12.5n > /dev/null
-meas tran m_sf when v(clks)=m_vh fall=1 from=12.5n to=13.2n > /dev/null
+meas tran m_sf when v(clks)=m_vh fall=1 from=12.5n to=14n > /dev/null
 meas tran m_pr when v(p15)=m_vh rise=1 from=8.5n to=12.5n > /dev/null
 meas tran m_nr when v(n15)=m_vh rise=1 from=8.5n to=12.5n > /dev/null
 if m_ckr lt 0 or m_vr lt 0 or m_vf lt 0 or m_sr lt 0 or m_sf lt 0 or m_pr lt 0 or m_nr lt 0

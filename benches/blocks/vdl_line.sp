@@ -86,7 +86,9 @@ XAn15 np15 nn15 0 nt15 vdd 0 arbiter
 .control
 set num_threads=1
 * trtol 1: without XSPICE devices ngspice runs at trtol 7, which moved tap splits by up to 19 ps
-option method=gear reltol=1e-4 trtol=1
+* rshunt: 10 Gohm from every node, as in the converter benches: the off units' channel nodes have no
+* DC path, and without it the operating point failed at ss, 1.32 V, -40 C
+option method=gear reltol=1e-4 trtol=1 rshunt=1e10
 save i(VLw) i(VLn) v(vdd) v(wop) v(won) v(wp1) v(wn1) v(wp2) v(wn2) v(wp3) v(wn3) v(wp4) v(wn4) v(wp5) v(wn5) v(wp6) v(wn6) v(wp7) v(wn7) v(wp8) v(wn8) v(wp9) v(wn9) v(wp10) v(wn10) v(wp11) v(wn11) v(wp12) v(wn12) v(wp13) v(wn13) v(wp14) v(wn14) v(wp15) v(wn15) v(nop) v(non) v(np1) v(nn1) v(np2) v(nn2) v(np3) v(nn3) v(np4) v(nn4) v(np5) v(nn5) v(np6) v(nn6) v(np7) v(nn7) v(np8) v(nn8) v(np9) v(nn9) v(np10) v(nn10) v(np11) v(nn11) v(np12) v(nn12) v(np13) v(nn13) v(np14) v(nn14) v(np15) v(nn15)
 tran 2p 11.2n
 let hv = v(vdd)[0]/2

@@ -1,21 +1,15 @@
-vtc_sweep: VTC dt for a coherently sampled full-scale sine at each of 8 IBIAS values (typical)
-* vd_n = 80 mV * sin(2*pi*3*n/32), n = 0..31, one VTC cycle per sample after two warm-up
-* cycles at vd_30 and vd_31, so that the record is periodic (a memory of the previous sample is
-* then a phase shift, not an error); VINP/VINN = VREF +- vd/2 by PWL behind 1 kohm, changed
-* 2.0 ns after each CLKV rise (2.0 ns of settling before the next). The same drive and loads
-* as benches/vtc_inl.sp. One control loop: the IBIAS source is altered between passes: 4 uA
-* (the Vconst device takes the whole current), 5, 6, 8, 12, 20, 35 and 60 uA (deep triode).
-* benches/blocks/vtc_stack.sp gives gm/I of the stack at the same IBIAS values. Writes vtc_sweep.txt in the run folder: "ibias_uA vconst_V vd_mV dt_ps", one line
-* per point (8 x 32 lines), dt = t(OUTN rise) - t(OUTP rise) at VDD/2.
+vtc_sweep: VTC over a coherent sine at eight bench currents
 
 .include ../../cells/vtc.sp
 .include ../../cells/vdl_cell.sp
 
-.param ibias=20u
+* w4u and l4 set the Vconst device's unit finger (blocksim --param w4u=1.5u --param l4=1.5u)
+.param ibias=20u w4u=3u l4=3u
 
 VDD  vdd  0 {vdd}
 VDDB vddb 0 {vdd}
 
+* clock: pulse behind 100 ohm, two inverters (bench supply)
 VCK  ck0 0 PULSE(0 {vdd} 0.5n 50p 50p 3.05n 4n)
 RCK  ck0 ck1 100
 XC1P ck2 ck1 vddb vddb sg13_lv_pmos w=2u l=0.13u
@@ -24,11 +18,15 @@ XC2P clkv ck2 vddb vddb sg13_lv_pmos w=4u l=0.13u
 XC2N clkv ck2 0 0 sg13_lv_nmos w=2u l=0.13u
 Cw_clkv clkv 0 10f      ; estimated wire load: clkgen to the two half-cells, ~50 um
 
+* reference and bias current
 VSREF srefv 0 {vref}
 RREF  srefv vref 100
 IIB   vdd ibias {ibias}
 RIB   vdd ibias 10Meg
 
+* inputs: vd = 80 mV sin(2 pi 3 n / 32) behind 1 kohm, changed 2.0 ns after each CLKV rise
+* Two warm-up cycles at vd_30 and vd_31 make the record periodic, so that a memory of the
+* previous sample is a phase shift, not an error.
 VSINP sinp 0 PWL(0 {vref-0.03696}
 + 2.50n {vref-0.03696} 2.55n {vref-0.02222}
 + 6.50n {vref-0.02222} 6.55n {vref+0.00000}
@@ -100,7 +98,10 @@ VSINN sinn 0 PWL(0 {vref+0.03696}
 RINP sinp vinp 1k
 RINN sinn vinn 1k
 
-XDUT clkv vinp vinn vref ibias vconst vdb outp outn vdd 0 vtc
+* the block
+XDUT clkv vinp vinn vref ibias vconst vdb outp outn vdd 0 vtc w4u={w4u} l4={l4}
+
+* loads: two vdl_cells on each output (offset-cell position, switches off)
 
 Cw_outp outp 0 1f       ; estimated wire load: VTC output to the first delay cell, ~5 um
 Cw_outn outn 0 1f       ; estimated wire load: VTC output to the first delay cell, ~5 um
@@ -113,19 +114,36 @@ XLN2 ln1  ln2 0 0 vdb vddb 0 vdl_cell
 XVDBL 0 vdb 0 0 sg13_lv_nmos w=780u l=0.3u ng=78
 Cw_vdb vdb 0 20f        ; estimated wire load: VDB along the line and to clkgen, ~100 um
 
+* VDB probe: the convention's diode device at VDD/2 (about 10 uA at typical, 20 uA bench current)
+VPRB prb 0 {vdd/2}
+XPRB prb vdb 0 0 sg13_lv_nmos w=1u l=0.3u
+
 .control
 set num_threads=1
 option method=gear reltol=1e-4 trtol=1
-save v(vdd) v(clkv) v(outp) v(outn) v(vconst)
-echo "ibias_uA vconst_V vd_mV dt_ps" > vtc_sweep.txt
+save v(vdd) v(clkv) v(outp) v(outn) v(vconst) i(vprb)
+
+* one line per sample: dt = t(OUTN) - t(OUTP), d = mean OUT rise after CLKV, all at VDD/2
+echo "ibias_uA vconst_V ivdb_uA vd_mV dt_ps d_ps" > vtc_sweep.txt
 set nbad = 0
 set npts = 0
 foreach ib 4u 5u 6u 8u 12u 20u 35u 60u
+  * run the record at this bench current
   alter iib dc = $ib
   tran 2p 136n
   let half = 0.5*v(vdd)[0]
   let ibu = $ib*1e6
+  let vcav = -1
+  let iprb = 1
   meas tran vcav avg v(vconst) from=8n to=136n
+  meas tran iprb avg i(vprb) from=8n to=136n
+  let ivdb = -iprb*1e6
+  if (vcav < 0) | (ivdb < 0)
+    let nbad = $nbad + 1
+    set nbad = "$&nbad"
+  end
+
+  * read the 32 samples after the two warm-up cycles
   let n = 0
   while n < 32
     let idx = n + 3
@@ -140,15 +158,17 @@ foreach ib 4u 5u 6u 8u 12u 20u 35u 60u
     if (tc < tstart) | (tp < tc) | (tn < tc) | (tp > tstart + 4e-9) | (tn > tstart + 4e-9)
       let nbad = $nbad + 1
       set nbad = "$&nbad"
-      echo "$&ibu $&vcav $&vdn edge-missing" >> vtc_sweep.txt
+      echo "$&ibu $&vcav $&ivdb $&vdn edge-missing" >> vtc_sweep.txt
     else
       let dtn = (tn - tp)*1e12
-      echo "$&ibu $&vcav $&vdn $&dtn" >> vtc_sweep.txt
+      let dn = (0.5*(tp + tn) - tc)*1e12
+      echo "$&ibu $&vcav $&ivdb $&vdn $&dtn $&dn" >> vtc_sweep.txt
       let npts = $npts + 1
       set npts = "$&npts"
     end
     let n = n + 1
   end
+  echo "ibias $&ibu uA done"
   destroy all
 end
 echo "sweep_points = $npts"

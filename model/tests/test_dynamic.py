@@ -48,3 +48,11 @@ def test_gain_is_positive_and_scales_with_the_timing_capacitance():
 def test_no_current_fails():
     with pytest.raises(ValueError):
         dy.ramp_delays(stack(), np.array([0.2]), 0.6, 50e-15, C_X, SWING, t_max=1e-9)
+
+
+def test_node_s_settles_only_when_its_capacitance_is_small():
+    st = stack()
+    assert dy.settled_fraction(st, 0.7, 0.6, 1e-18, C_X, SWING) == pytest.approx(1.0, abs=1e-3)
+    assert dy.settled_fraction(st, 0.7, 0.6, 1e-9, C_X, SWING) < 0.01
+    with pytest.raises(ValueError):
+        dy.settled_fraction(st, 0.2, 0.6, 50e-15, C_X, SWING)     # M3 off: no DC value of S

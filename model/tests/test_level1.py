@@ -115,3 +115,14 @@ def test_kit_table_covers_every_corner():
     assert set(kit) == {"typical", "slow", "fast", "slow_cold", "fast_hot"}
     with pytest.raises(ValueError):
         l1.vt_kp(kit["typical"], 5.0)
+
+
+def test_source_voltage_in_triode_and_with_m4_saturated():
+    st = stack(b4_scale=2.0)
+    i, vs = st.operating_point(0.7, 0.9)
+    assert 0.5 * st.b3 * (0.7 - vs - 0.3) ** 2 == pytest.approx(i, rel=1e-6)
+    assert st.source_voltage(0.7, 0.9) == vs
+    # M4 saturated at 0.1 V overdrive: M3 carries Isat4 at VS = 0.7 - 0.3 - 0.1 = 0.3 V (W3/L3 = W4/L4)
+    sat = stack(b4_scale=1.0)
+    assert sat.source_voltage(0.7, 0.4) == pytest.approx(0.3, rel=1e-9)
+    assert stack().source_voltage(0.2, 0.9) == 0.0           # M3 off

@@ -28,3 +28,20 @@ def test_bad_param_and_missing_deck_fail(tmp_path):
     assert out.returncode == 2 and "NAME=VALUE" in out.stderr
     out = subprocess.run([sys.executable, TOOL, "typical", str(tmp_path / "none.sp")], capture_output=True, text=True)
     assert out.returncode == 2
+
+
+def test_corner_from_another_table(tmp_path):
+    table = tmp_path / "crossed.toml"
+    table.write_text('[[corner]]\nname = "sf_hot"\nprocess = "sf"\nvdd = 1.08\ntemp = 105\nres = "wcs"\n'
+                     'params = {vref = 0.7}\n')
+    corner = blocksim.kc.load_corners(str(table))[0]
+    head = blocksim.header(corner)
+    assert "mos_sf" in head and "res_wcs" in head and "cap_typ" in head
+    assert ".temp 105.0" in head and ".param vdd=1.08 vref=0.7" in head
+    # a corner that the table does not hold, and a table that is missing, both fail before ngspice
+    deck = tmp_path / "d.sp"
+    deck.write_text("title\n.end\n")
+    out = subprocess.run([sys.executable, TOOL, "typical", str(deck), "--corners", str(table)], capture_output=True, text=True)
+    assert out.returncode == 2 and "sf_hot" in out.stderr
+    out = subprocess.run([sys.executable, TOOL, "sf_hot", str(deck), "--corners", str(tmp_path / "none.toml")], capture_output=True, text=True)
+    assert out.returncode != 0

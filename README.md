@@ -149,9 +149,16 @@ not listed; this commit lists them (signoff/pending), which leaves every failed 
 - `model/`: Level-1 model of the starving pair (`level1.py`), the same with the charge of node S
   (`dynamic.py`), the kit's VT and KP by the two-current method (`extract.py`, which generates
   `kit_vtkp.json`), the five-corner bias scan (`scan.py`), and their tests.
-- `signoff/`: `tadc.toml` (kind models, including its copy of the locked limits) and `pending`.
+- `layout/vtc.py`: the VTC's layout, drawn by a script on the kit's KLayout PCells (`make layout`
+  writes `build/gds/vtc.gds`; the GDS and the extraction are build output, not committed).
+- `signoff/`: `tadc.toml` (kind models: the whole converter, with the extracted VTC),
+  `vtc.toml` (kind analog: the drawn VTC alone, DRC, LVS and its linearity row), each including its
+  copy of the locked limits, and `pending`.
+- `benches/crossed.toml` and `tools/crossed.py`: each block's shortest bench at the crossed corners
+  (outside CI; doc/crossed_corners.md).
 - `doc/`: `bias_point.md` (the choice of the bias point), `design_review.rst` (review findings and
-  the fixes as built), `failures.md` (design failures met and their fixes), plots.
+  the fixes as built), `failures.md` (design failures met and their fixes), `crossed_corners.md`,
+  plots and the picture of the VTC's layout (`vtc_layout.png`).
 - `tests/faults/`: planted faults (each a patch that says it is a deliberate test bug).
 
 ## References

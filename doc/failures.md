@@ -371,3 +371,109 @@ with `signoff sim` on the same commit at one corner.
 - **convert_fast out of step.** At 500 MS/s the transient stopped off its schedule after nine
   conversions, so the stretch row has no value (it gates nothing). The self-timed CLKV falls
   2.16 ns after the CLK rise at typical, past the 2 ns period; not run down yet.
+
+## Memory at slow, found in the line (cells/vdl.sp; memory bench with probes, vtc_memory, vdl_centre, schematic, slow)
+
+- **The 7-to-8 transition moved 0.124 LSB between previous samples of +120 and -120 mV at slow.**
+  The VTC alone was clean there even with a 0.65 ns precharge (vtc_memory with CLKV high 3.3 ns of
+  4: 0.067 mV), and the VTC's output split in the converter moved only 0.45 ps, but the tap-1 split
+  moved 6 to 7 ps with the tap-8 split. Cause: the offset cells' node X (28 load units) was reset
+  by a single vdl_cell's XP1 and was still 0.2 to 0.5 V short of VDD at the next CLK rise (0.56 V
+  after +120 mV, 0.69 V after -120 mV on the N side), because CLKV falls about 150 ps later after
+  a +120 mV sample. Fix: XP1 of the offset cell at three cells' width (5.4u): the tap-8 split then
+  moves 0.28 ps against 5.5 ps with the same clkgen (scratch copy of the memory bench at slow),
+  and the line's centring moves by 0.016 tau at typical and 0.054 tau at slow (vdl_centre).
+
+## Code gain against the supply, four more variants (cells/vtc.sp, cells/vdl_cell.sp in scratch copies; vtc_codegain, typical, schematic)
+
+Code gain (wide) at VDD 1.08 / 1.2 / 1.32 V, with G and tau at 1.08 V against 1.2 V:
+
+| variant | code gain | G at 1.08 V | tau at 1.08 V |
+|---|---|---|---|
+| as built | 0.682 / 0.986 / 1.209 | -23 % | +11 % |
+| step cell XN1 3u (XS saturated) | 0.940 / 1.256 / 1.492 | -23 % | +2.7 % |
+| step cell XS 30u (0.3 mA) | 0.541 / 0.735 / 0.876 | -23 % | +4.4 % |
+| VTC clock device 3u / 0.5u | 0.967 / 1.229 / 1.440 | -12.5 % | +11 % |
+| VTC clock device 3u / 0.25u | 0.872 / 1.120 / 1.329 | -13.5 % | +11 % |
+
+- **tau does not fall with VDD even with XS saturated.** Cause: the step cell's swing is VDD less
+  the trip of its second inverter, which sits a PMOS threshold and overdrive below VDD, so tau keeps
+  no trace of VDD; saturating XS only stops tau rising.
+- **G falls 23 % at 1.08 V.** Cause: the clock device's gate is at VDD, so the cascode node A falls
+  with VDD and takes the input device to the edge of triode. A wider clock device halves the drop
+  (and raises G by 13 to 25 %, which the timing capacitor at X, near its smallest size already, cannot take back).
+- **At ff, 1.08 V, 105 C (a crossed corner) the VTC's gain collapses.** G 0.72 ps/mV and code
+  gain 0.39 (vtc_codegain and vtc_inl at that corner, schematic). Cause: as above, the cascode node A
+  under a clock device whose gate is at VDD; the fast, hot stack needs more overdrive there. A clock
+  device of 3u gave 0.78 there, and 1.01 with its half-size replica at 1.5u and the timing capacitor
+  at 1u x 0.6u; 4.5u (replica 2.25u, capacitor 1.4u x 0.6u) gave 1.31, but G at
+  typical rose 25 to 80 % with it, and the timing capacitor at X is already near its smallest
+  size, so the code gain cannot be brought back at typical without a slower line (more tau) or a
+  wider input device: G at ff, 1.08 V, 105 C stays about 0.66 to 0.72 of typical's in every
+  variant. Listed (crossed-corners).
+- Not adopted in this stage: both changes move d0, tau and the centring, and the VTC was being
+  drawn. The two together would leave about -16 % at 1.08 V; tracking needs a swing in the delay
+  cells that follows VDD as the VTC's does. Stays listed (code-gain-supply).
+
+## The VTC drawn (layout/vtc.py, cells/vtc.sp; signoff/vtc.toml, vtc_inl bench, schematic and extracted)
+
+- **Four 0.6u input fingers raised G 4.6 % and d0 by 12 ps** against one 2.4u device (vtc_inl,
+  typical, schematic). Cause: narrow fingers carry 4.4 % less current at VGS 0.7 V (operating
+  point); giving them the old device's junction areas did not help. Fix: 0.62u fingers.
+- **The first extracted VTC had G 1.08 ps/mV, d0 0.70 ns and INL 0.58 %.** Cause: 14 to 16 fF of
+  wiring on node A (tracks at 0.6 um pitch). X, precharged to VDD, shares its charge with A, reset
+  to VSS, at each CLKV rise, so A's capacitance against X's sets G. Fix: tracks at 1.0 um pitch and
+  0.2 um wide, the input row turned so that A stays in one band, the precharge PMOS turned so that X
+  stays out of the top band.
+- **47.6 ps (about 32 mV) of offset at vd = 0 and INL up to 1.7 % (extracted).** Cause: the A and S
+  tracks of the two halves ran on different levels, so CLKVB coupled 1.9 fF into AP and 0.15 fF
+  into AN (about 11 ps per fF of imbalance on A). Fix: twin nets that cross the axis swap levels
+  near it in blocks of four whole levels, twins side by side share a level, both halves' nets get
+  mirrored lanes: 2.3 ps (about 1.5 mV) and INL 0.05 %.
+- **308 Metal1 spacing errors in the first DRC.** Stubs were drawn from terminal positions taken
+  before the rows were stacked. Fix: terminals follow their device. Then pSD spacing at the tie
+  ring's corners, the latch-up tie distance in the inner rows and the minimum Metal2 area of a
+  one-terminal track: a pSD ring, ties in rows 1 and 3, a minimum track length.
+- **Stubs between the two matched rows crossed in loops at most input-row gaps.** Fix: a 1.6 um
+  gap; the script now stops with a message when stubs would cross.
+- **The extracted VTC's gain was 16 % low: G 1.50 ps/mV at typical** against 1.79 of the schematic
+  that set the code gain (1.65 with the schematic's wire estimates removed), and convert read one
+  code out at typical (narrow window). Cause: the charge shared from X into A above. Fix: the timing
+  capacitor at X from 0.3u x 0.175u to 0.6u x 0.5u, trimmed on the extracted netlist: G 1.77 ps/mV
+  (1.0u x 0.5u gave 1.97) at typical. Over the corners the extracted G moves from the schematic's
+  by 0.83 (fast_hot) to 0.98 (slow_cold) of it, before the trim.
+
+## Clock generator, rebuilt (cells/clkgen.sp; clkgen_t, clkgen_miss, timing and convert benches, schematic unless the drawn VTC is named)
+
+- **The CLKS latch had no state at DC.** The operating point needed a `.nodeset`, and that hint
+  made three mismatch samples of the offset bench fail. Cause: CLKSI = NOT(DD and (CLKSB or CLKV))
+  held its state only while CLKV was low, as it is at DC. Fix: the latch sits ahead of the RC and
+  is cleared once both last taps are low; all converter operating points converge with no hint
+  (30 of 30 typical mismatch samples in an operating-point-only deck).
+- **The RC into the large CLKS driver.** 5 kohm gave a setup delay of 227 ps (fast) and 378 ps
+  (slow); the driver fed by the RC's slow edge took 198 ps at slow. A three-inverter taper with a
+  MOS capacitor gave 235 / 446 ps, a 24u / 12u driver with 1.4 kohm 209 / 404 ps (SB's pull-down,
+  not the rppd, set the RC). Fix: SB's pull-down doubled, one 12u / 6u driver, 3.5 kohm: 170 / 286 ps.
+- **300 ps clock edges added 63 ps from CLK to CLKV at slow.** Cause: the receiver switched at
+  mid-swing into about 16u of gate. Fix: receiver 2u / 8u; 40 ps remain.
+- **The first recovery gate lost operating points.** It recovered in clkgen_miss, but 13 of 30
+  typical samples needed more than dynamic gmin and one had none. Cause: with ARM and CLKVB as its
+  set term, ENDED's hold closed a loop at DC. Fix: the hold on CLK only (open at DC), with S as a
+  set term.
+- **blocksim stops on a failed .meas outside its interval,** so a missing edge could not be read
+  as a result. Fix: clkgen_miss reads the levels first, then the edges.
+- **The settle margin at slow fell from 345.2 to 277.5 ps with the drawn VTC.** The tie taps came
+  73 ps later (3.082 against 3.009 ns after CLK): the drawn VTC's d0 is larger. Not fixed
+  (signoff/pending).
+
+## Bias point on PSP (benches/blocks/vtc_sweep.sp, model/scan.py, model/dynamic.py; schematic and model)
+
+- **One PSP sweep at one corner and one size read as "PSP has no peak and no cliff".** Cause: one
+  corner, one size. Fix: five corners by three Vconst sizes; the peak exists at the slow corners
+  once node S settles (9 and 2.25 um2 a half), as doc/bias_point.md shows.
+- **The Level-1 with the charge of S put the small device's peak at 4 uA** (12.09 bits at fast,
+  model), where PSP gives 7.64 bits and peaks at 12 uA at slow and slow_cold. Cause: the square
+  law's curvature. Fix: the model is used for trends and settling only; the choice rests on PSP.
+- **Fifteen sweeps at eight bench currents did not fit in the time at hand** (18 thread-minutes each
+  with the 2 ps step limit). Fix: five currents (4, 6, 12, 20, 60 uA) for 13 of the 15 runs; the
+  committed deck keeps eight.
