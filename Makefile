@@ -45,10 +45,11 @@ $(VTC_GDS): layout/vtc.py
 vtc-picture: layout
 	$(PYTHON_EXE) layout/vtc.py --png doc/vtc_layout.png
 
+# every configuration runs; the target fails if any of them does
 signoff: cosim layout
-	@set -e; for cfg in signoff/*.toml; do \
+	@status=0; for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml|signoff/scratch_*) continue;; esac; \
-	  echo "== signoff run $$cfg"; signoff run $$cfg; done
+	  echo "== signoff run $$cfg"; signoff run $$cfg || status=1; done; exit $$status
 
 kit:
 	$(PYTHON) model/extract.py

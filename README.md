@@ -26,62 +26,69 @@ confirmed on the kit's PSP models.
 
 ## Results
 
-All transistor-level figures are of the schematic (no block is drawn yet). Unless a row names
-another run, they come from the clean-clone run of `.ci/run` on commit 191dd88
-(`signoff run signoff/tadc.toml`, called "the CI run" below). The memory and timing figures come
-from `signoff sim signoff/tadc.toml gain convert memory timing` at the five corners on the same
-cells ("the int1 run"); its gain figures equal the CI run's to the last digit. Model figures come
-from `model/`.
+The converter's benches simulate the drawn VTC's extracted netlist (capacitance only, `[[cell]] vtc`
+has its layout) and the other blocks' schematics. Unless a row names another run, figures come from
+the clean-clone run of `.ci/run` on commit a1c92b0 (`signoff run signoff/tadc.toml`, called "the CI
+run" below). Model figures come from `model/`.
 
 | row (limit) | figure | status |
 |---|---|---|
 | function_typ: code error at typical (0) | 0 codes (convert, typical) | met |
-| function: code error, every corner (at most 1) | 0 at typical, fast and fast_hot; 1 at slow and slow_cold (convert) | met |
+| function: code error, every corner (at most 1) | 0 at typical, fast and fast_hot, 1 at slow, 2 at slow_cold (convert) | not met at slow_cold (signoff/pending) |
 | codes_wide, order_wide (0) | 0 and 0 at all five corners (ramp_wide) | met |
-| dnl_wide (at most 0.6 LSB) | 0.094 (typical), 0.112 (slow), 0.122 (slow_cold), 0.178 (fast_hot), 0.327 (fast) LSB (ramp_wide) | met |
+| dnl_wide (at most 0.6 LSB) | 0.073 (typical), 0.097 (slow), 0.176 (slow_cold), 0.187 (fast), 0.263 (fast_hot) LSB (ramp_wide) | met |
 | codes_narrow, order_narrow (0) | 0 and 0 at all five corners (ramp_narrow) | met |
-| gain_ratio (2.0 +- 0.15) | 1.929 (slow), 2.008 (typical), 2.024 (slow_cold), 2.046 (fast_hot), 2.103 (fast) (gain) | met |
-| vtc_inl (at most 3 %, on the extracted VTC) | 0.101 (fast_hot) to 0.336 (slow) % (vtc_inl) | met on the schematic; layout pending |
-| offset, 30 seeds, 3-sigma (at most 20 mV) | 27 samples: mean -0.03 mV, sigma 4.79 mV, 3-sigma envelope 14.4 mV; 3 samples gave no value (their operating point failed) (offset, typical) | not signed off (signoff/pending) |
-| power (at most 1.5 mW) | 1.108 mW (power, typical) | met |
+| gain_ratio (2.0 +- 0.15) | 1.962 (slow_cold), 1.987 (slow), 2.006 (fast_hot), 2.023 (typical), 2.052 (fast) (gain) | met |
+| vtc_inl (at most 3 %, extracted VTC) | 0.021 (typical), 0.028 (fast_hot), 0.072 (fast), 0.088 (slow_cold), 0.331 (slow) % (vtc_inl; 0.021 to 0.331 % in `signoff/vtc.toml`) | met |
+| offset, 30 seeds, 3-sigma (at most 20 mV) | 28 samples: mean -2.25 mV, sigma 5.23 mV, mean plus 3 sigma 18.0 mV; 2 samples gave no value (no operating point) (offset, typical) | not signed off (signoff/pending) |
+| power (at most 1.5 mW) | 1.143 mW (power, typical) | met |
 | sndr, agreement (model) | model not built | pending |
-| fast_clock (stretch, 500 MS/s) | no value: the transient fell out of step after nine conversions (convert_fast, typical) | missed, printed only |
+| fast_clock (stretch, 500 MS/s) | 15 code errors (convert_fast, typical) | missed, printed only |
 | encoder rows | not built | pending |
-| memory, project (at most 0.1 LSB) | 0.0017 (typical), 0.0068 (fast_hot), 0.016 (fast), 0.036 (slow_cold), 0.124 (slow) LSB (memory, int1 run) | not met at slow (signoff/pending) |
-| code_gain_wide / code_gain_narrow, project (0.8 to 1.2) | wide 0.837 to 1.078, narrow 0.807 to 1.091 (gain) | met |
-| code_gain_*_typ, project (0.95 to 1.05 at typical) | wide 1.029, narrow 1.033 (gain, typical) | met |
-| tie_margin, project (at least 150 ps) | 170.9 (fast) to 361.8 ps (slow_cold); 352.2 ps and more with 45/55 % duty and 300 ps edges at slow and slow_cold (timing, int1 run) | met |
-| rest_margin, project (at least 100 ps) | 305.6 (slow) to 2321 ps; 315.4 ps and more with duty and edges (timing, int1 run) | met |
-| settle_margin, project (at least 300 ps) | 295.5 ps at slow, 499 to 2307 ps elsewhere; 232.9 (slow, 55 %) and 235.7 ps (slow, 45 %) with 300 ps edges (timing, int1 run) | not met at slow (signoff/pending) |
-| timing_decisions, project (0) | 0 at every corner and duty (timing, int1 run) | met |
+| memory, project (at most 0.1 LSB) | 0.010 (typical), 0.009 (fast_hot), 0.017 (fast), 0.023 (slow), 0.058 (slow_cold) LSB (memory) | met |
+| code_gain_wide / code_gain_narrow, project (0.8 to 1.2) | wide 0.869 (fast_hot) to 1.310 (slow_cold), narrow 0.871 to 1.286 (gain) | not met at slow_cold (signoff/pending) |
+| code_gain_*_typ, project (0.95 to 1.05 at typical) | wide 1.021, narrow 1.033 (gain, typical) | met |
+| tie_margin, project (at least 150 ps) | 169.3 (fast) to 297.8 ps (slow_cold) (timing) | met |
+| rest_margin, project (at least 100 ps) | 299.4 (slow_cold) to 2298 ps (timing) | met |
+| settle_margin, project (at least 300 ps) | 84.2 (slow), 234.0 (slow_cold), 1417 to 2216 ps elsewhere (timing) | not met at slow and slow_cold (signoff/pending) |
+| *_duty timing rows (45 and 55 % clock, 300 ps edges, slow and slow_cold) | tie 287.5 to 298.1 ps, rest 298.0 to 332.4 ps, settle 62.2 to 198.9 ps; at slow with 55 % the conversion after an exact tie was lost (no value) (timing) | not met (signoff/pending) |
+| timing_decisions, project (0) | 0 at every corner (timing) | met |
 
-The planted fault (NARROW on the slow cells' enable, tests/faults/narrow_polarity.patch) made
-function_typ fail in the CI run, as it should.
+The drawn VTC (`signoff run signoff/vtc.toml` by hand on the tree of a1c92b0, after the CI run, whose
+make target stopped before it): zero DRC errors in the kit's KLayout deck, an LVS
+match (Magic and netgen), 78.6 x 87.3 um (6863 um2), 292 fF of extracted wiring, vtc_inl 0.021 to
+0.331 % at the five corners, and the planted layout fault (one P-side input finger's gate on VINN,
+tests/faults/vtc_crossed_finger.patch) caught by LVS. Its picture: `doc/vtc_layout.png`. The drawn
+VTC's gain is trimmed on the extracted netlist (doc/failures.md): its d0 is 0.69 ns at typical
+against 0.53 ns on the schematic, which is what the settle margins and the lost conversion at slow
+pay for. The planted circuit fault (NARROW on the slow cells' enable, tests/faults/narrow_polarity.patch) was
+caught in the CI run.
 
-Code gain as a fraction of ideal, from the gain bench (transitions 4 and 12) and from the line
-through ramp_wide's 15 transitions (the specification's measure), the CI run:
+Code gain as a fraction of ideal from the gain bench (transitions 4 and 12) and from the line through
+ramp_wide's 15 transitions (10 mV over the ramp's LSB), the CI run:
 
 | corner | wide, gain bench | wide, ramp_wide | difference | narrow, gain bench |
 |---|---|---|---|---|
-| slow | 0.837 | 0.808 | 3.6 % | 0.807 |
-| typical | 1.029 | 1.026 | 0.3 % | 1.033 |
-| fast_hot | 1.021 | 1.035 | 1.4 % | 1.045 |
-| fast | 1.025 | 1.042 | 1.6 % | 1.078 |
-| slow_cold | 1.078 | 1.054 | 2.2 % | 1.091 |
+| slow | 0.883 | 0.870 | 1.4 % | 0.877 |
+| typical | 1.021 | 1.016 | 0.5 % | 1.033 |
+| fast_hot | 0.869 | 0.892 | 2.6 % | 0.871 |
+| fast | 0.992 | 0.985 | 0.7 % | 1.017 |
+| slow_cold | 1.310 | 1.263 | 3.8 % | 1.286 |
 
-The two agree within 3 % except at slow, where the memory row is not met either.
+The two agree within 3 % except at slow_cold, where the code gain row is not met either.
 
 Code gain against supply and input common mode, wide window, typical, from the block deck
-`benches/blocks/vtc_codegain.sp` (the VTC with its VDB driving real step cells; a proxy that reads
-about 3 % below the gain bench at typical, schematic):
+`benches/blocks/vtc_codegain.sp` (the VTC's schematic before its trim on the extracted netlist, with
+its VDB driving real step cells; a proxy that reads about 3 % below the gain bench at typical):
 
 | VDD 1.08 V | VDD 1.2 V | VDD 1.32 V | VREF + 20 mV | VREF - 20 mV |
 |---|---|---|---|---|
 | 0.680 | 0.984 | 1.206 | 0.845 | 1.130 |
 
-The code gain still follows the supply, because the step cell's starving device is not saturated
-(doc/failures.md; signoff/pending, code-gain-supply). The memory row assumes inputs that settle
-0.8 ns before the CLK rise through a 1 kohm source.
+The code gain still follows the supply (doc/failures.md; signoff/pending, code-gain-supply), and at
+the crossed corners (ff at 1.08 V and 105 C, ss at 1.32 V and -40 C) the converter reads 2 codes out
+(`doc/crossed_corners.md`). The memory row assumes inputs that settle 0.8 ns before the CLK rise
+through a 1 kohm source.
 
 The bias point of the VTC: `doc/bias_point.md`, with the Level-1 five-corner scan, the PSP sweep at
 typical and the Level-1 with the charge of node S (model).
@@ -126,14 +133,33 @@ XSPICE bridges) were chosen by an accuracy comparison recorded in doc/failures.m
 | memory | 10 (4 kept: vd = -2 and +2 mV, each after +120 and after -120 mV) | 5 |
 | timing | 15 (large steps, two probes, five conversions aimed at a tie at arbiter 15) | 5, and 4 more at slow and slow_cold (45 and 55 % duty, 300 ps edges) |
 
-Wall time: the clean-clone run of `.ci/run` on commit 191dd88 on this machine took 85 minutes
-(5115 s, 564 CPU minutes, with other simulations sharing the cores for its first 20 minutes); the
-spec checks took 4661 s and the planted fault 406 s. That is inside the plan's 100 minutes, but the
-longest single runs, ramp_wide at fast and fast_hot, took about 45 minutes against the plan's 30
-(signoff/pending, ci-time). The CPU time of each bench is not recorded yet. The run limits in
-signoff/tadc.toml (ramp_wide 100 min, ramp_narrow 60, gain 45) keep CI inside its 120 minutes.
-Verdict of that run: SIGNOFF FAIL, because the offset row's three samples without a value were
-not listed; this commit lists them (signoff/pending), which leaves every failed item listed.
+Time of each bench in the CI run, from each run's start to its figures, with eight runs sharing the
+eight cores (each run is one thread, so this bounds its CPU time from above; ngspice itself reports
+only wall time here):
+
+| bench | runs | minutes a run | minutes in all |
+|---|---|---|---|
+| ramp_wide | 5 | 30.4 to 42.3 | 184 |
+| offset | 30 | 0.9 to 4.8 | 110 |
+| ramp_narrow | 5 | 14.7 to 25.3 | 102 |
+| gain | 5 | 7.1 to 12.5 | 50 |
+| convert | 5 | 6.7 to 9.1 | 40 |
+| timing | 9 | 3.0 to 5.2 | 34 |
+| memory | 5 | 2.0 to 3.4 | 14 |
+| power | 1 | 11.9 | 12 |
+| vtc_inl | 5 | 1.6 to 1.9 | 9 |
+| convert_fast | 1 | 3.2 | 3 |
+
+Wall time: the clean-clone run of `.ci/run` on commit a1c92b0 took 78 minutes here (4696 s, with up
+to three other simulations sharing the cores for about 15 of them); the spec checks took 4328 s and
+the planted fault 323 s. That is inside the plan's 100 minutes, but the longest single runs,
+ramp_wide at fast (42.3 min) and fast_hot (40.7 min), exceed the plan's 30 (signoff/pending,
+ci-time). Verdict of that run: SIGNOFF FAIL, because seven failed rows were not yet listed
+(function, code_gain_wide and code_gain_narrow at slow_cold, the three timing rows of the 55 % clock
+at slow that lost a conversion, and offset, whose two samples lost their operating point); this
+commit lists them in signoff/pending with their figures. The make target then stopped before
+`signoff/vtc.toml`; that configuration was run by hand on the same tree (SIGNOFF PASS), and the
+target now runs every configuration before it fails.
 
 ## Layout of the project
 

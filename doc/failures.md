@@ -477,3 +477,14 @@ Code gain (wide) at VDD 1.08 / 1.2 / 1.32 V, with G and tau at 1.08 V against 1.
 - **Fifteen sweeps at eight bench currents did not fit in the time at hand** (18 thread-minutes each
   with the 2 ps step limit). Fix: five currents (4, 6, 12, 20, 60 uA) for 13 of the 15 runs; the
   committed deck keeps eight.
+
+## Function at slow_cold with the drawn VTC (convert bench, extracted VTC)
+
+- **Convert at slow_cold read 2 codes out (function allows 1)** in the clean-clone CI run of
+  a1c92b0: +5 mV read 9, +25 mV read 11, narrow +12.5 mV read 12, while every negative input read
+  right. Cause: the drawn VTC's G departs from its schematic's by 0.98 at slow_cold but 0.91 at
+  typical, so the trim made at typical leaves the code gain at slow_cold about 8 % higher than
+  before, on top of the line's offset at slow_cold (the offset cells reach about 7.4 tau there,
+  vdl_centre). A timing capacitor of 0.5u x 0.4u (G 1.66 ps/mV at typical, about 0.95 of ideal code
+  gain there) gave 1 code at slow_cold (signoff sim), but puts the typical code-gain row at its edge,
+  and +5 mV still read 9. Not fixed: the line's centring over the corners is the next change.
