@@ -488,3 +488,14 @@ Code gain (wide) at VDD 1.08 / 1.2 / 1.32 V, with G and tau at 1.08 V against 1.
   vdl_centre). A timing capacitor of 0.5u x 0.4u (G 1.66 ps/mV at typical, about 0.95 of ideal code
   gain there) gave 1 code at slow_cold (signoff sim), but puts the typical code-gain row at its edge,
   and +5 mV still read 9. Not fixed: the line's centring over the corners is the next change.
+
+## Operating points lost with the rebuilt clkgen (offset bench samples 22 and 26; crossed corner tt, passives bcs)
+
+- **Two offset samples and the tt / bcs crossed corner lost their operating point** inside the
+  transient (dynamic and true gmin stepping, source stepping, then the transient operating point
+  all failed; offset and convert benches, extracted VTC). A plain `op` of the same netlists with the
+  benches' options (rshunt 1e10) fails both gmin methods and converges only by source stepping;
+  without rshunt, or with rshunt 1e9, dynamic gmin stepping converges at once on both (sample 22 of
+  the CI run of a1c92b0 and the tt / bcs convert netlist). Not changed in this commit: the 10 Gohm
+  shunts were added for slow_cold, so 1 Gohm (1 nA at 1 V, against microamps on the slowest nodes)
+  must first be run at the five corners and on the 30 samples.
