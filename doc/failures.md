@@ -496,6 +496,8 @@ Code gain (wide) at VDD 1.08 / 1.2 / 1.32 V, with G and tau at 1.08 V against 1.
   all failed; offset and convert benches, extracted VTC). A plain `op` of the same netlists with the
   benches' options (rshunt 1e10) fails both gmin methods and converges only by source stepping;
   without rshunt, or with rshunt 1e9, dynamic gmin stepping converges at once on both (sample 22 of
-  the CI run of a1c92b0 and the tt / bcs convert netlist). Not changed in this commit: the 10 Gohm
-  shunts were added for slow_cold, so 1 Gohm (1 nA at 1 V, against microamps on the slowest nodes)
-  must first be run at the five corners and on the 30 samples.
+  the CI run of a1c92b0 and the tt / bcs convert netlist). With 1 Gohm the plain op of the convert
+  netlists converges by dynamic gmin at slow, fast and fast_hot too, but at slow_cold it still needs
+  source stepping. Not changed in this commit: the 10 Gohm shunts were added for slow_cold, so 1 Gohm
+  (1 nA at 1 V, against microamps on the slowest nodes) must first be run in the transients at the
+  five corners and on the 30 samples.
