@@ -12,6 +12,9 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the kit's PCell library 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "gds", "vtc.gds")
 
+# nets of the two halves, each with its mirror image
+TWINS = {f"{stem}{a}": f"{stem}{b}" for stem in ("X", "A", "S", "H", "OUT", "VIN") for a, b in (("P", "N"), ("N", "P"))}
+
 # devices (um): kind, w of one finger, l, fingers, drain, gate, source; the N half mirrors the P half
 W3, L3 = 0.62, 1.85  # input finger
 W4, L4 = 3.0, 3.0    # Vconst finger
@@ -51,7 +54,7 @@ DEVICES = {
     "XMCSN2": ("nmos", W4, L4, 1, "SN", "VCONST", "VSS"),
     "XMCSN3": ("nmos", W4, L4, 1, "SN", "VCONST", "VSS"),
     "XMCSN4": ("nmos", W4, L4, 1, "SN", "VCONST", "VSS"),
-    # half-cells
+    # half-cell P; the N half is its mirror image (below)
     "XMPCP":  ("pmos", 1.5, 0.13, 1, "XP", "CLKVD", "VDD"),
     "XMCKP":  ("nmos", 1.5, 0.5, 1, "XP", "CLKVD", "AP"),
     "XMSRP":  ("nmos", 2.0, 0.13, 1, "SP", "CLKVB", "VSS"),
@@ -62,16 +65,6 @@ DEVICES = {
     "XMOPP":  ("pmos", 6.0, 0.25, 1, "OUTP", "XP", "VDD"),
     "XMONP":  ("nmos", 1.4, 0.5, 1, "OUTP", "XP", "VSS"),
     "XMRP":   ("nmos", 1.0, 0.13, 1, "OUTP", "CLKVB", "VSS"),
-    "XMPCN":  ("pmos", 1.5, 0.13, 1, "XN", "CLKVD", "VDD"),
-    "XMCKN":  ("nmos", 1.5, 0.5, 1, "XN", "CLKVD", "AN"),
-    "XMSRN":  ("nmos", 2.0, 0.13, 1, "SN", "CLKVB", "VSS"),
-    "XMARN":  ("nmos", 0.3, 0.13, 1, "AN", "CLKVB", "VSS"),
-    "XMHN":   ("nmos", 1.5, 0.13, 1, "XN", "OUTN", "HN"),
-    "XMHFN":  ("nmos", 1.5, 0.13, 1, "HN", "CLKVD", "VSS"),
-    "XCXN":   ("nmos", 0.6, 0.5, 1, "VSS", "XN", "VSS"),
-    "XMOPN":  ("pmos", 6.0, 0.25, 1, "OUTN", "XN", "VDD"),
-    "XMONN":  ("nmos", 1.4, 0.5, 1, "OUTN", "XN", "VSS"),
-    "XMRN":   ("nmos", 1.0, 0.13, 1, "OUTN", "CLKVB", "VSS"),
     # dummies (gate, drain and source on VSS) and substrate ties inside the rows
     "DUM3L":  ("nmos", W3, L3, 1, "VSS", "VSS", "VSS"),
     "DUM3R":  ("nmos", W3, L3, 1, "VSS", "VSS", "VSS"),
@@ -83,6 +76,12 @@ DEVICES = {
     "TAP4L":  ("ptap1", 0.4, W4, 1, "VSS", None, "VSS"),
     "TAP4R":  ("ptap1", 0.4, W4, 1, "VSS", None, "VSS"),
 }
+
+# half-cell N: each device of half-cell P with its twin nets
+HALF_P = ["XMPCP", "XMCKP", "XMSRP", "XMARP", "XMHP", "XMHFP", "XCXP", "XMOPP", "XMONP", "XMRP"]
+for name in HALF_P:
+    kind, w, l, fingers, *nets = DEVICES[name]
+    DEVICES[name[:-1] + "N"] = (kind, w, l, fingers, *(TWINS.get(net, net) for net in nets))
 
 # rppd divider and filters: w, l of one stripe, stripes in series, ends
 RESISTORS = {
@@ -110,8 +109,6 @@ ROWS = [
 # The precharge PMOS turns against its row, so that X stays out of the band above the PMOS row.
 TURNED = {"XMPCP", "XMPCN"}
 
-# nets of the two halves, each with its mirror image
-TWINS = {f"{stem}{a}": f"{stem}{b}" for stem in ("X", "A", "S", "H", "OUT", "VIN") for a, b in (("P", "N"), ("N", "P"))}
 
 PORTS = ["CLKV", "VINP", "VINN", "VREF", "IBIAS", "VCONST", "VDB", "OUTP", "OUTN", "VDD", "VSS"]
 
