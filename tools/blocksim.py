@@ -61,7 +61,7 @@ def main(argv=None):
         if "=" not in p or not p.split("=", 1)[0].isidentifier():
             print(f"blocksim: --param takes NAME=VALUE, got {p}", file=sys.stderr)
             return 2
-    corners = {c["name"]: c for c in (kc.load_corners(args.corners) if args.corners else kc.load_corners())}
+    corners = {c["name"]: c for c in kc.load_corners(args.corners or kc.LIMITS)}
     if args.corner not in corners:
         print(f"blocksim: unknown corner {args.corner} (have {', '.join(corners)})", file=sys.stderr)
         return 2

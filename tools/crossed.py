@@ -79,7 +79,7 @@ def main(argv=None):
                  if l.startswith(("row ", f"{bench} ", "case ")) or (" = " in l and not l.startswith("m_"))]
         print("\n".join(lines[-30:]))
         failed += rc != 0
-    print(f"crossed: {len(results) - failed} of {len(results)} runs finished")
+    print(f"crossed: {len(results) - failed} of {len(results)} runs ended without a failure or a missed row")
     return 1 if failed else 0
 
 
