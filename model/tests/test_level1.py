@@ -1,4 +1,4 @@
-"""Short tests of the Level-1 model, the two-current extraction and the scan's file reader."""
+"""Short tests of the Level-1 model and the two-current extraction."""
 import math
 import os
 import sys
@@ -9,7 +9,6 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 import extract  # noqa: E402
 import level1 as l1  # noqa: E402
-import scan  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "tests", "cases")
 
@@ -95,19 +94,6 @@ def test_summary_picks_worst_in_either_order():
         s = l1.summary(fig)
         assert s["enob_min"] == 6.0 and s["sat_margin_min"] == 0.1 and s["offset_gain_max"] == 0.9
         assert s["code_gain_spread"] == pytest.approx(1.3)
-
-
-def test_psp_reader_fails_on_missing_and_garbled(tmp_path):
-    with pytest.raises(OSError):
-        scan.read_psp_sweep(str(tmp_path / "absent.txt"))
-    bad = tmp_path / "bad.txt"
-    bad.write_text("20 0.55 10\n")
-    with pytest.raises(ValueError):
-        scan.read_psp_sweep(str(bad))
-    empty = tmp_path / "empty.txt"
-    empty.write_text("# nothing\n")
-    with pytest.raises(ValueError):
-        scan.read_psp_sweep(str(empty))
 
 
 def test_kit_table_covers_every_corner():

@@ -98,3 +98,16 @@ def test_runs_folder_without_sweeps_fails(tmp_path):
     assert list(scan.read_runs(str(tmp_path))) == [("3", "typical")]
     points = scan.read_runs(str(tmp_path))[("3", "typical")][20.0]["points"]
     assert scan.psp_figures(points)["gain_ps_per_mV"] == pytest.approx(2.0)
+
+
+def test_psp_reader_fails_on_missing_and_garbled(tmp_path):
+    with pytest.raises(OSError):
+        scan.read_psp_sweep(str(tmp_path / "absent.txt"))
+    bad = tmp_path / "bad.txt"
+    bad.write_text("20 0.55 10\n")
+    with pytest.raises(ValueError):
+        scan.read_psp_sweep(str(bad))
+    empty = tmp_path / "empty.txt"
+    empty.write_text("# nothing\n")
+    with pytest.raises(ValueError):
+        scan.read_psp_sweep(str(empty))
