@@ -17,9 +17,10 @@ Vdn vdn_s vcm dc 0
 
 .control
 set num_threads=1
-* solver: reltol 1e-3 (accuracy against CPU time, doc/failures.md); rshunt: 10 Gohm from every node to VSS so that
-* the operating point converges at slow_cold, where unit nodes behind off switches have no DC path
-option reltol=1e-3 trtol=1 rshunt=1e10
+* solver: reltol 1e-3 (accuracy against CPU time, doc/failures.md); rshunt: 1 Gohm from every node to VSS so that
+* unit nodes behind off switches have a DC path; 1 Gohm, not the 10 of the corner benches: with 10 two
+* mismatch samples found no operating point (doc/failures.md); this bench runs at typical only
+option reltol=1e-3 trtol=1 rshunt=1e9
 save v(t8)
 let lo = -0.040
 let hi = 0.040
