@@ -22,12 +22,17 @@
 * mismatch of XN1 and XS, which set most of the line's delay mismatch at tap 1. It loads the VTC
 * output with two vdl_cell switch gates, not one.
 * The buffer gives P1 and N1 the same sharp edge: X of the N side falls 5 to 8 times slower than
-* on the P side, and passed on, that slope made the first step 4 to 8 ps short. Units are 2.9 %
-* (both windows) and 2.2 % (wide only) longer than the step cell's 0.735u: a step cell's unit also
-* slows its output edge and so the next slow cell, which the buffer stops here.
+* on the P side, and passed on, that slope made the first step 4 to 8 ps short. The line alone
+* wants units 2.9 % (both windows) and 2.2 % (wide only) longer than the step cell's 0.735u: a step
+* cell's unit also slows its output edge and so the next slow cell, which the buffer stops here.
 * With them t(N8) - t(P8) at dt = 0 is -0.34 ps (wide) and +0.27 ps (narrow) at typical, tau 17.5
 * and 8.8 ps (benches/blocks/vdl_line.sp, schematic). The offset spans 6.99 to 7.46 tau (wide) and
 * 6.94 to 7.20 tau (narrow) over the five corners, highest at fast_hot and slow (vdl_centre).
+* The whole converter then read its 7-to-8 transition at -1.4 mV (typical) and -3.9 mV (slow_cold),
+* wide, and -2.1 mV at both, narrow (offset bench, drawn VTC): the rest of the converter's share. The
+* units that both windows use (XCA) are shortened from 0.756u to 0.71u, which moves both windows
+* by about the same time: +0.8 / -1.7 mV wide, +0.2 / +0.1 mV narrow at typical / slow_cold (offset
+* bench, and a copy of it with NARROW high run by hand, drawn VTC).
 * XP1 resets X with its 28 load units within the CLKV low phase at slow (memory bench): at a
 * single vdl_cell's width X was still 0.2 to 0.5 V short of VDD at the next CLK rise there, by an
 * amount that followed the previous sample.
@@ -43,7 +48,7 @@ XB1P O2 O1  VDD VDD sg13_lv_pmos w=2u l=0.13u          ; buffer: restores the ed
 XB1N O2 O1  VSS VSS sg13_lv_nmos w=2u l=0.13u          ; takes the slow rise of O1: wide for its threshold mismatch
 XB2P OUT O2 VDD VDD sg13_lv_pmos w=3u l=0.13u          ; drives tap 1 (arbiter, first step cell, wire) as a vdl_cell output does
 XB2N OUT O2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-XCA  UA  X   UA  VSS sg13_lv_nmos w=8.4u l=0.756u ng=28 ; 14 load units on in both windows (N side), as one device of 14 x 2 fingers
+XCA  UA  X   UA  VSS sg13_lv_nmos w=8.4u l=0.71u ng=28  ; 14 load units on in both windows (N side), as one device of 14 x 2 fingers; shortened to centre the converter
 XWA  UA  ENA VSS VSS sg13_lv_nmos w=21u l=0.13u ng=28  ; their switch, 14 unit switches as one device
 XCB  UB  X   UB  VSS sg13_lv_nmos w=8.4u l=0.751u ng=28 ; 14 load units on in the wide window only (N side)
 XWB  UB  ENW VSS VSS sg13_lv_nmos w=21u l=0.13u ng=28  ; their switch
