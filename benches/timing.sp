@@ -19,7 +19,9 @@ save v(xdut.xa1.qa) v(xdut.xa1.qb) v(xdut.xa15.qa) v(xdut.xa15.qb)
 
 * schedule, wide window: large steps, two probes near the 14->15 transition, then five conversions
 * aimed at a split t(N15) - t(P15) of sch_tgt ps (mode 1) by a straight line through the measured
-* splits of conversions sch_ia and sch_ib; a split is known two stops after its own conversion
+* splits of conversions sch_ia and sch_ib; a split is known two stops after its own conversion.
+* Two aimed splits near each other differ by little more than the memory scatter (0.77 and 0.70 ps
+* at fast), so their slope is checked against the two probes' (conversions 5 and 6, 10 mV apart).
 compose sch_mode values 0 0 0 0 0 0 0 0 1 1 1 1 1 0 0
 compose sch_vd values 0 0 0.12 (-0.12) 0.12 0.075 0.085 (-0.12) 0 0 0 0 0 0.12 0
 compose sch_tgt values 0 0 0 0 0 0 0 0 (-1.2) 1.2 0 (-1.2) 1.2 0 0
@@ -83,10 +85,18 @@ while k < m_nconv
     let m_sb = m_split[m_ib]
     let m_va = m_vdin[m_ia]
     let m_vb = m_vdin[m_ib]
-    if abs(m_sb - m_sa) gt 0.01
-      let m_vnew = m_va + (sch_tgt[k] - m_sa) * (m_vb - m_va) / (m_sb - m_sa)
-    else
-      let m_vnew = m_va
+    * take the probes' slope where the two points give one off by more than 2x (near-equal splits)
+    let m_kp = (m_split[6] - m_split[5]) / (m_vdin[6] - m_vdin[5])
+    let m_kab = m_kp
+    if abs(m_vb - m_va) gt 1e-6
+      let m_kab = (m_sb - m_sa) / (m_vb - m_va)
+    end
+    let m_vnew = m_vb
+    if abs(m_kp) gt 100
+      if m_kab / m_kp lt 0.5 or m_kab / m_kp gt 2
+        let m_kab = m_kp
+      end
+      let m_vnew = m_vb + (sch_tgt[k] - m_sb) / m_kab
     end
     if abs(m_vnew) gt 0.2
       let m_vnew = 0.2 * sgn(m_vnew)
