@@ -123,8 +123,8 @@ XSPICE bridges) were chosen by an accuracy comparison recorded in doc/failures.m
 | bench | conversions a run (with start-up and encoder latency) | runs in `signoff run` |
 |---|---|---|
 | convert | 23 (16 kept: codes 5, 7, 8, 10, two each, both windows) | 5 corners, and once more for the planted fault |
-| ramp_wide | 123 (70 ramp at 0.35 LSB, 45 bisection steps) | 5 |
-| ramp_narrow | 75 (70 ramp at 0.35 LSB) | 5 |
+| ramp_wide | 112 (59 ramp at 0.345 LSB over 1.25 times the window, 45 bisection steps) | 5 |
+| ramp_narrow | 64 (59 ramp at 0.345 LSB over 1.25 times the window) | 5 |
 | gain | 38 (32 bisection steps) | 5 |
 | offset | 12 (8 bisection steps) | 30 mismatch samples at typical |
 | power | 43 (40 averaged) | 1 |
