@@ -316,7 +316,15 @@ def main():
     def rect(key, b):
         top.shapes(layer[key]).insert(b)
 
+    vias = {}
+
     def via(x, y):
+        # a via closer than a via pitch to one already on this track would merge with it: bridge in Metal1
+        near = [x0 for x0 in vias.get(round(y, 3), []) if abs(x0 - x) < 0.45]
+        if near:
+            rect("Metal1", box(min(x, near[0]) - PAD / 2, y - PAD / 2, max(x, near[0]) + PAD / 2, y + PAD / 2))
+            return
+        vias.setdefault(round(y, 3), []).append(x)
         rect("Via1", box(x - 0.095, y - 0.095, x + 0.095, y + 0.095))
         rect("Metal1", box(x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2))
         rect("Metal2", box(x - PAD / 2, y - TRACK / 2, x + PAD / 2, y + TRACK / 2))

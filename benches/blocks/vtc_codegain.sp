@@ -129,8 +129,9 @@ while m_case lt m_ncase
   let m_half = 0.5*v(vdd)[0]
   let m_vdd = v(vdd)[0]
   let m_vref = v(vref)[0]
+  * round the case count read from its node (ncase=3 ran a fourth case without it)
   if m_case = 0
-    let m_ncase = v(ncase)[0]
+    let m_ncase = floor(v(ncase)[0] + 0.5)
   end
 
 * read dt of the five VTC cycles, checking each edge's cycle
