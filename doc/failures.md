@@ -487,7 +487,7 @@ Code gain (wide) at VDD 1.08 / 1.2 / 1.32 V, with G and tau at 1.08 V against 1.
   before, on top of the line's offset at slow_cold (the offset cells reach about 7.4 tau there,
   vdl_centre). A timing capacitor of 0.5u x 0.4u (G 1.66 ps/mV at typical, about 0.95 of ideal code
   gain there) gave 1 code at slow_cold (signoff sim), but puts the typical code-gain row at its edge,
-  and +5 mV still read 9. Not fixed: the line's centring over the corners is the next change.
+  and +5 mV still read 9. Fixed by the line's centring (below).
 
 ## Operating points lost with the rebuilt clkgen (offset bench samples 22 and 26; crossed corner tt, passives bcs)
 
@@ -498,6 +498,69 @@ Code gain (wide) at VDD 1.08 / 1.2 / 1.32 V, with G and tau at 1.08 V against 1.
   without rshunt, or with rshunt 1e9, dynamic gmin stepping converges at once on both (sample 22 of
   the CI run of a1c92b0 and the tt / bcs convert netlist). With 1 Gohm the plain op of the convert
   netlists converges by dynamic gmin at slow, fast and fast_hot too, but at slow_cold it still needs
-  source stepping. Not changed in this commit: the 10 Gohm shunts were added for slow_cold, so 1 Gohm
-  (1 nA at 1 V, against microamps on the slowest nodes) must first be run in the transients at the
-  five corners and on the 30 samples.
+  source stepping. The 10 Gohm shunts were added for slow_cold, so 1 Gohm (1 nA at 1 V, against
+  microamps on the slowest nodes) was first run in the offset bench's transients (below).
+
+## Centring, offset samples and node A of the drawn VTC (offset, convert, vtc_inl benches, drawn VTC; `signoff sim` by hand)
+
+- **The offset bench's lost samples.** With rshunt at 1 Gohm in the offset bench, all 30 typical
+  samples converge (dynamic gmin stepping for sample 22) and give values: mean -2.26 mV, sigma
+  5.2 mV, 3-sigma envelope -17.9 to +13.4 mV (offset, typical, 30 samples, before the centring). The
+  same bench at 1 Gohm also converged at slow, slow_cold, fast and fast_hot (one nominal run each).
+  Fix: 1 Gohm in the offset bench, which runs at typical only; the corner benches keep 10 Gohm.
+- **The converter's 7-to-8 transition sat below zero:** -1.4 mV (typical) and -3.9 mV (slow_cold)
+  wide, -2.1 mV at both narrow; -0.8 mV (fast) and +0.2 mV (fast_hot) wide (offset bench and a copy
+  of it with NARROW high, one nominal run each). Cause: the rest of the converter's systematic
+  offset, in time, on top of the line's own (vdl_centre); at slow_cold the code gain of 1.3 made
+  it two codes at +5 and +25 mV. Fix: the N offset cell's 14 units that both windows use (XCA) from
+  0.756u to 0.71u long: +0.8 / -1.7 mV wide and +0.2 / +0.1 mV narrow at typical / slow_cold; 0.70u
+  gave +1.7 / -1.4 wide and +0.9 / +0.5 narrow. Convert then reads 0 codes out at typical and 1 at
+  slow_cold.
+- **Node A precharged instead of reset (tried, not kept).** X shares its charge with node A (reset
+  to VSS) at each CLKV rise; the extracted VTC's G was 16 % low for it and was trimmed back with a
+  larger timing capacitor, so its d0 grew to 0.69 ns (0.53 on the schematic), which the settle
+  margin at slow pays for. The A reset NMOS was turned into a precharge from VDD (drain at VDD, A
+  held near VDD - VT, in an edited copy of the extracted netlist): G 2.66 ps/mV and d0 0.835 ns
+  against 1.77 and 0.691 (vtc_inl, typical), INL 0.23 % against 0.02 %. So the shared charge had
+  made d0 shorter, not longer; the precharge raises G / d0 from 2.6 to 3.2 /V, and would give d0
+  near 0.56 ns only with 1.5 times the stack current (input fingers 1.5 times wider), a redraw of
+  the input rows. Not kept in this stage.
+- **The KLU solver gave no speed.** `option klu` in the convert bench: the same codes, 9.2 minutes
+  against 8.3 with Sparse 1.3 (typical, both runs side by side sharing the cores).
+
+## Code gain in the cold (cells/vtc.sp, stack replica and VDB, in a scratch copy; gain bench, vtc_codegain, operating-point decks; not kept)
+
+- **The code gain rises 1.19 times from typical to slow_cold** (1.127 / 1.336, gain bench, VTC
+  schematic; 1.021 / 1.310 on the drawn VTC in the CI run of a1c92b0). Cause: G is the ramp time
+  times the input pair's gm / I, which rises in the cold, and the stack copy that sets VDB, its
+  gate at VRG 0.600 V well above threshold, carries more current in the cold (mobility): 7.48 uA
+  at slow, 8.85 uA at slow_cold, so tau shortens just as G rises.
+- **VRG at 0.350 V (tried, not kept).** Divider 168u / 168u (same total length), below the copy's
+  zero-temperature-coefficient point, so its current falls in the cold (10.98 uA at slow, 5.58 uA
+  at slow_cold); the copy widened to 8.5u over all four Vconst fingers, the IBIAS copy at 0.4
+  IBIAS. With the VTC's schematic: 0.960 / 1.136 / 1.082 at slow / typical / slow_cold, 1.108 at
+  fast_hot (gain bench, wide). Drawn (copy in four 2.125u fingers, two more Vconst fingers in the
+  Vconst row, 99.4 x 86.8 um, DRC and LVS clean after one via fix below): 0.855 / 0.960 / 0.596,
+  gain ratio 2.55 at slow_cold (gain bench, extracted). At slow_cold transition 12 moved to +84.9 mV
+  while transition 4 sat at -49.4 mV: most likely tau, longer there by design, made the conversions
+  that tie at the line's far taps too late for the 4 ns period, where the settle margin was
+  already short (234 ps); not probed. Typical also fell 6 % against the schematic run, not run
+  down. So tau should not grow at slow_cold while the line's latency stays as it is
+  (timing-budgets); the code gain in the cold would have to come from G instead.
+- **Two vias merged into one 0.29 um wide (Via1 width, KLayout DRC)** in that drawing: a VSS stub
+  landed 0.1 um from the via that joins the VSS track to the tie ring. Fix: layout/vtc.py places no
+  via within 0.45 um of another on the same track and bridges the two in Metal1 (the committed
+  layout is unchanged by it, compared layer by layer).
+- **The block proxy missed the cold rise.** vtc_codegain read slow_cold / typical 0.912 where the
+  gain bench reads 1.186 (both schematic), so the proxy ranks changes (the factor at slow_cold of
+  the VRG change was 0.84 on the proxy, 0.81 on the converter) but not corner ratios. Cause not
+  found; candidates are the clkgen's CLKV timing, the whole line and the offset cells on VDB, and
+  the proxy's +-60 mV against the transitions at +-35 mV.
+- **A lower VRG alone moved slow_cold by at most 4 %** (VRG 0.55 to 0.40 V, copy at 1.2u;
+  operating-point decks): the copy's current fell at typical and the constant IBIAS part took
+  over. Fix: the copy widened to restore its current.
+- **A wide copy over two Vconst fingers kept a weak temperature slope:** its source SR rose to
+  about 50 mV, which degenerated it. Fix: four fingers (SR 26 mV at typical).
+- **The hot corners moved about half as much as tau ~ I(VDB)^-0.5 predicts** (fast_hot +7 %
+  against +11 %): at ff tau depends weakly on VDB (14.9 ps at fast and fast_hot with VDB at 0.449
+  and 0.376 V, vtc_codegain).
