@@ -1,8 +1,7 @@
-ramp_narrow: narrow window, slow ramp over 1.25 times the window (codes and their order)
+ramp_narrow: narrow window, slow ramp over 1.5 times the window (codes and their order)
 * One transient. NARROW is high from the start. Conversions 0-1 span the encoder reset (input at the
-* ramp's start); conversions 2..60: ramp from -50 mV to +50 mV in 59 equal steps (1.72 mV, 0.345
-* narrow LSB); the last codes are read three stops later. The ramp's ends hold codes 0 and 15 for any
-* code gain down to 0.8 (transition 15 at 44 mV then). Record: samples.txt (vd_V code of each ramp
+* ramp's start); conversions 2..71: ramp from -60 mV to +60 mV in 70 equal steps (1.74 mV, 0.35 narrow
+* LSB); the last codes are read three stops later. Record: samples.txt (vd_V code of each ramp
 * conversion); tools/adc_figures.py codes makes missing_codes and order_errors.
 .include tb/tadc_env.inc
 .param tper=4n tck0=1n ibias=20u narrow=1
@@ -18,9 +17,9 @@ set num_threads=1
 * the operating point converges at slow_cold, where unit nodes behind off switches have no DC path
 option reltol=1e-3 trtol=1 rshunt=1e10
 save v(d0) v(d1) v(d2) v(d3)
-let nramp = 59
-let vlo = -0.050
-let vstep = 0.100 / (nramp - 1)
+let nramp = 70
+let vlo = -0.060
+let vstep = 0.120 / (nramp - 1)
 let r0 = 2
 let rend = r0 + nramp
 let nconv = rend

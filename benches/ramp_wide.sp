@@ -1,11 +1,10 @@
-ramp_wide: wide window, slow ramp over 1.25 times the window, then three bisection steps on each transition
+ramp_wide: wide window, slow ramp over 1.5 times the window, then three bisection steps on each transition
 * One transient. Conversions 0-1 span the encoder reset (input at the ramp's start). Conversions
-* 2..60: ramp from -100 mV to +100 mV in 59 equal steps (3.45 mV, 0.345 LSB); its ends hold codes 0
-* and 15 for any code gain down to 0.8 (transition 15 at 88 mV then). Three more conversions
+* 2..71: ramp from -120 mV to +120 mV in 70 equal steps (3.48 mV, 0.35 LSB). Three more conversions
 * hold the last input while the last ramp codes come out of the encoder. Then each of the 15
 * transitions is bisected three times inside its ramp bracket (one step = one conversion; the 15
 * transitions take turns, so each step's code, read three stops later, is known before that
-* transition's next turn). The transition is the middle of its final bracket (resolution 0.043 LSB).
+* transition's next turn). The transition is the middle of its final bracket (resolution 0.044 LSB).
 * Records: samples.txt (vd_V code of each ramp conversion) and transitions.txt (k vd_V, k = 1..15,
 * the input where the code steps from k-1 to k); tools/adc_figures.py ramp makes the figures.
 * A transition that the ramp never shows has no bracket and no record: the figures then fail.
@@ -23,9 +22,9 @@ set num_threads=1
 * the operating point converges at slow_cold, where unit nodes behind off switches have no DC path
 option reltol=1e-3 trtol=1 rshunt=1e10
 save v(d0) v(d1) v(d2) v(d3)
-let nramp = 59
-let vlo = -0.100
-let vstep = 0.200 / (nramp - 1)
+let nramp = 70
+let vlo = -0.120
+let vstep = 0.240 / (nramp - 1)
 let r0 = 2
 let rend = r0 + nramp
 let b0 = rend + 3
