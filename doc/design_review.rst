@@ -150,8 +150,12 @@ of the schematic.
      - major
      - ``cells/vdl.sp``: the offset cell is the step cell at twice its width, the tap buffer's
        NMOS carries the larger share of its input area; line sigma at tap 8 5.25 ps (was 6.12,
-       vdl_mm, 30 samples). The step cells now set most of it.
-     - Locked row ``offset`` (30 seeds, typical).
+       vdl_mm, 30 samples). The step cells now set most of it. The converter's systematic
+       offset (-1.4 mV at typical, -3.9 mV at slow_cold, wide) is centred by the N offset cell's
+       shared units (0.71u); the offset bench's shunts at 1 Gohm let every sample find its
+       operating point.
+     - Locked row ``offset`` (30 seeds, typical): 3-sigma envelope -15.5 to +15.6 mV, 30 of 30
+       samples (clean-clone CI run of 407843d, extracted VTC).
    * - S5
      - Timing at slow: CLKS tracks the line badly (P15 64 ps after CLKS at -120 mV); arbiter 15's
        latch not at rest before the next conversion (-97 ps at slow_cold).

@@ -28,52 +28,61 @@ confirmed on the kit's PSP models.
 
 The converter's benches simulate the drawn VTC's extracted netlist (capacitance only, `[[cell]] vtc`
 has its layout) and the other blocks' schematics. Unless a row names another run, figures come from
-the clean-clone run of `.ci/run` on commit a1c92b0 (`signoff run signoff/tadc.toml`, called "the CI
-run" below). Model figures come from `model/`.
+the clean-clone run of `.ci/run` on commit 407843d (`signoff run signoff/tadc.toml`, called "the CI
+run" below). In that run both ramps spanned 1.25 times the window; the ramp rows name 1.5 times, so
+the ramps were put back after it (doc/failures.md), and the ramp rows below also give the figures of
+the clean-clone run of a1c92b0, with the 1.5 times ramps and the line before its centring. Model
+figures come from `model/`.
 
 | row (limit) | figure | status |
 |---|---|---|
 | function_typ: code error at typical (0) | 0 codes (convert, typical) | met |
-| function: code error, every corner (at most 1) | 0 at typical, fast and fast_hot, 1 at slow, 2 at slow_cold (convert) | not met at slow_cold (signoff/pending) |
-| codes_wide, order_wide (0) | 0 and 0 at all five corners (ramp_wide) | met |
-| dnl_wide (at most 0.6 LSB) | 0.073 (typical), 0.097 (slow), 0.176 (slow_cold), 0.187 (fast), 0.263 (fast_hot) LSB (ramp_wide) | met |
-| codes_narrow, order_narrow (0) | 0 and 0 at all five corners (ramp_narrow) | met |
-| gain_ratio (2.0 +- 0.15) | 1.962 (slow_cold), 1.987 (slow), 2.006 (fast_hot), 2.023 (typical), 2.052 (fast) (gain) | met |
-| vtc_inl (at most 3 %, extracted VTC) | 0.021 (typical), 0.028 (fast_hot), 0.072 (fast), 0.088 (slow_cold), 0.331 (slow) % (vtc_inl; 0.021 to 0.331 % in `signoff/vtc.toml`) | met |
-| offset, 30 seeds, 3-sigma (at most 20 mV) | 28 samples: mean -2.25 mV, sigma 5.23 mV, mean plus 3 sigma 18.0 mV; 2 samples gave no value (no operating point) (offset, typical) | not signed off (signoff/pending) |
-| power (at most 1.5 mW) | 1.143 mW (power, typical) | met |
+| function: code error, every corner (at most 1) | 0 at typical and fast, 1 at slow, slow_cold and fast_hot (convert) | met |
+| codes_wide, order_wide (0) | 0 and 0 at all five corners (ramp_wide; the same in the run of a1c92b0) | met |
+| dnl_wide (at most 0.6 LSB) | 0.130 (typical), 0.137 (slow), 0.151 (fast_hot), 0.154 (fast), 0.176 (slow_cold) LSB (ramp_wide); 0.073 to 0.263 LSB in the run of a1c92b0 | met |
+| codes_narrow, order_narrow (0) | 0 and 0 at all five corners (ramp_narrow; the same in the run of a1c92b0) | met |
+| gain_ratio (2.0 +- 0.15) | 1.987 (slow), 1.990 (slow_cold), 2.013 (fast_hot), 2.030 (typical), 2.060 (fast) (gain) | met |
+| vtc_inl (at most 3 %, extracted VTC) | 0.021 (typical), 0.028 (fast_hot), 0.072 (fast), 0.088 (slow_cold), 0.331 (slow) % (vtc_inl; the same in `signoff/vtc.toml`) | met |
+| offset, 30 seeds, 3-sigma (at most 20 mV) | 30 of 30 samples: 3-sigma envelope -15.5 to +15.6 mV about the mean (offset, typical) | met |
+| power (at most 1.5 mW) | 1.142 mW (power, typical) | met |
 | sndr, agreement (model) | model not built | pending |
 | fast_clock (stretch, 500 MS/s) | 15 code errors (convert_fast, typical) | missed, printed only |
 | encoder rows | not built | pending |
-| memory, project (at most 0.1 LSB) | 0.010 (typical), 0.009 (fast_hot), 0.017 (fast), 0.023 (slow), 0.058 (slow_cold) LSB (memory) | met |
-| code_gain_wide / code_gain_narrow, project (0.8 to 1.2) | wide 0.869 (fast_hot) to 1.310 (slow_cold), narrow 0.871 to 1.286 (gain) | not met at slow_cold (signoff/pending) |
-| code_gain_*_typ, project (0.95 to 1.05 at typical) | wide 1.021, narrow 1.033 (gain, typical) | met |
-| tie_margin, project (at least 150 ps) | 169.3 (fast) to 297.8 ps (slow_cold) (timing) | met |
-| rest_margin, project (at least 100 ps) | 299.4 (slow_cold) to 2298 ps (timing) | met |
-| settle_margin, project (at least 300 ps) | 84.2 (slow), 234.0 (slow_cold), 1417 to 2216 ps elsewhere (timing) | not met at slow and slow_cold (signoff/pending) |
-| *_duty timing rows (45 and 55 % clock, 300 ps edges, slow and slow_cold) | tie 287.5 to 298.1 ps, rest 298.0 to 332.4 ps, settle 62.2 to 198.9 ps; at slow with 55 % the conversion after an exact tie was lost (no value) (timing) | not met (signoff/pending) |
+| memory, project (at most 0.1 LSB) | 0.010 (fast, typical), 0.013 (fast_hot), 0.024 (slow), 0.045 (slow_cold) LSB (memory) | met |
+| code_gain_wide / code_gain_narrow, project (0.8 to 1.2) | wide 0.871 (fast_hot) to 1.317 (slow_cold), narrow 0.877 to 1.310 (gain) | not met at slow_cold (signoff/pending) |
+| code_gain_*_typ, project (0.95 to 1.05 at typical) | wide 1.025, narrow 1.041 (gain, typical) | met |
+| tie_margin, project (at least 150 ps) | 170.2 (fast), 175.7 (fast_hot), 215.1 (typical), 288.2 (slow), 295.8 ps (slow_cold) (timing) | met |
+| rest_margin, project (at least 100 ps) | 296.0 (slow_cold) to 2296.6 ps (timing) | met |
+| settle_margin, project (at least 300 ps) | 93.0 (slow), 262.9 (slow_cold), 1419.7 to 2228.5 ps elsewhere (timing) | not met at slow and slow_cold (signoff/pending) |
+| *_duty timing rows (45 and 55 % clock, 300 ps edges, slow and slow_cold) | tie 288.3 to 297.4 ps, rest 295.7 to 325.5 ps, settle 58.1 (slow, 45 %), 99.5 and 189.7 ps (slow_cold); at slow with 55 % the conversions aimed at a tie end later each cycle and one is lost (no value) (timing) | not met (signoff/pending) |
 | timing_decisions, project (0) | 0 at every corner (timing) | met |
 
-The drawn VTC (`signoff run signoff/vtc.toml` by hand on the tree of a1c92b0, after the CI run, whose
-make target stopped before it): zero DRC errors in the kit's KLayout deck, an LVS
-match (Magic and netgen), 78.6 x 87.3 um (6863 um2), 292 fF of extracted wiring, vtc_inl 0.021 to
-0.331 % at the five corners, and the planted layout fault (one P-side input finger's gate on VINN,
-tests/faults/vtc_crossed_finger.patch) caught by LVS. Its picture: `doc/vtc_layout.png`. The drawn
-VTC's gain is trimmed on the extracted netlist (doc/failures.md): its d0 is 0.69 ns at typical
-against 0.53 ns on the schematic, which is what the settle margins and the lost conversion at slow
-pay for. The planted circuit fault (NARROW on the slow cells' enable, tests/faults/narrow_polarity.patch) was
-caught in the CI run.
+The drawn VTC (`signoff run signoff/vtc.toml` in the CI run): zero DRC errors in the kit's KLayout
+deck, an LVS match (Magic and netgen), 78.6 x 87.3 um (6863 um2), 292 fF of extracted wiring (run of
+a1c92b0; the layout is the same), vtc_inl 0.021 to 0.331 % at the five corners, and the planted
+layout fault (one P-side input finger's gate on VINN, tests/faults/vtc_crossed_finger.patch) caught
+by LVS: SIGNOFF PASS. Its picture: `doc/vtc_layout.png`. The drawn VTC's gain is trimmed on the
+extracted netlist (doc/failures.md): its d0 is 0.69 ns at typical against 0.53 ns on the schematic,
+which is what the settle margins and the lost conversion at slow pay for. The planted circuit fault
+(NARROW on the slow cells' enable, tests/faults/narrow_polarity.patch) was caught in the CI run.
+
+The converter's systematic offset is centred in the line: the 7-to-8 transition sat at -1.4 mV
+(typical) and -3.9 mV (slow_cold) in the wide window and at -2.1 mV in the narrow one (offset bench
+and a copy of it with NARROW high, nominal runs by hand); the N offset cell's shared load units
+(cells/vdl.sp) moved it to +0.8 / -1.7 mV wide and +0.2 / +0.1 mV narrow at typical / slow_cold, which
+brought the function row at slow_cold from 2 codes to 1.
 
 Code gain as a fraction of ideal from the gain bench (transitions 4 and 12) and from the line through
-ramp_wide's 15 transitions (10 mV over the ramp's LSB), the CI run:
+ramp_wide's 15 transitions (10 mV over the ramp's LSB; the transitions are bisected, so the ramp's
+span does not enter), the CI run:
 
 | corner | wide, gain bench | wide, ramp_wide | difference | narrow, gain bench |
 |---|---|---|---|---|
-| slow | 0.883 | 0.870 | 1.4 % | 0.877 |
-| typical | 1.021 | 1.016 | 0.5 % | 1.033 |
-| fast_hot | 0.869 | 0.892 | 2.6 % | 0.871 |
-| fast | 0.992 | 0.985 | 0.7 % | 1.017 |
-| slow_cold | 1.310 | 1.263 | 3.8 % | 1.286 |
+| slow | 0.885 | 0.868 | 2.0 % | 0.880 |
+| typical | 1.025 | 1.003 | 2.2 % | 1.041 |
+| fast_hot | 0.871 | 0.879 | 0.9 % | 0.877 |
+| fast | 0.988 | 0.977 | 1.2 % | 1.017 |
+| slow_cold | 1.317 | 1.271 | 3.6 % | 1.310 |
 
 The two agree within 3 % except at slow_cold, where the code gain row is not met either.
 
@@ -89,6 +98,12 @@ The code gain still follows the supply (doc/failures.md; signoff/pending, code-g
 the crossed corners (ff at 1.08 V and 105 C, ss at 1.32 V and -40 C) the converter reads 2 codes out
 (`doc/crossed_corners.md`). The memory row assumes inputs that settle 0.8 ns before the CLK rise
 through a 1 kohm source.
+
+The code gain also rises in the cold: G is the ramp time times the input pair's gm / I, and the
+stack copy that sets tau carries more current in the cold. A copy biased below its
+zero-temperature-coefficient point (VRG 0.350 V) brought slow_cold to 1.082 with the VTC's
+schematic, but drawn it lengthened tau at slow_cold so much that the gain bench read 0.596 there
+(gain, extracted, by hand); it was not kept (doc/failures.md, signoff/pending).
 
 The bias point of the VTC: `doc/bias_point.md`, with the Level-1 five-corner scan, the PSP sweep at
 typical and the Level-1 with the charge of node S (model).
@@ -123,8 +138,8 @@ XSPICE bridges) were chosen by an accuracy comparison recorded in doc/failures.m
 | bench | conversions a run (with start-up and encoder latency) | runs in `signoff run` |
 |---|---|---|
 | convert | 23 (16 kept: codes 5, 7, 8, 10, two each, both windows) | 5 corners, and once more for the planted fault |
-| ramp_wide | 112 (59 ramp at 0.345 LSB over 1.25 times the window, 45 bisection steps) | 5 |
-| ramp_narrow | 64 (59 ramp at 0.345 LSB over 1.25 times the window) | 5 |
+| ramp_wide | 123 (70 ramp at 0.35 LSB, 45 bisection steps) | 5 |
+| ramp_narrow | 75 (70 ramp at 0.35 LSB) | 5 |
 | gain | 38 (32 bisection steps) | 5 |
 | offset | 12 (8 bisection steps) | 30 mismatch samples at typical |
 | power | 43 (40 averaged) | 1 |
@@ -139,27 +154,27 @@ only wall time here):
 
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|
-| ramp_wide | 5 | 30.4 to 42.3 | 184 |
-| offset | 30 | 0.9 to 4.8 | 110 |
-| ramp_narrow | 5 | 14.7 to 25.3 | 102 |
-| gain | 5 | 7.1 to 12.5 | 50 |
-| convert | 5 | 6.7 to 9.1 | 40 |
-| timing | 9 | 3.0 to 5.2 | 34 |
-| memory | 5 | 2.0 to 3.4 | 14 |
-| power | 1 | 11.9 | 12 |
-| vtc_inl | 5 | 1.6 to 1.9 | 9 |
-| convert_fast | 1 | 3.2 | 3 |
+| ramp_wide | 5 | 26.4 to 43.1 | 171 |
+| offset | 30 | 4.2 to 5.3 | 142 |
+| ramp_narrow | 5 | 14.0 to 21.8 | 89 |
+| gain | 5 | 8.4 to 15.2 | 59 |
+| timing | 9 | 4.4 to 7.5 | 50 |
+| convert | 5 | 6.2 to 9.3 | 39 |
+| memory | 5 | 2.5 to 5.0 | 19 |
+| power | 1 | 16.6 | 17 |
+| vtc_inl | 5 | 1.8 to 2.3 | 10 |
+| convert_fast | 1 | 3.9 | 4 |
 
-Wall time: the clean-clone run of `.ci/run` on commit a1c92b0 took 78 minutes here (4696 s, with up
-to three other simulations sharing the cores for about 15 of them); the spec checks took 4328 s and
-the planted fault 323 s. That is inside the plan's 100 minutes, but the longest single runs,
-ramp_wide at fast (42.3 min) and fast_hot (40.7 min), exceed the plan's 30 (signoff/pending,
-ci-time). Verdict of that run: SIGNOFF FAIL, because seven failed rows were not yet listed
-(function, code_gain_wide and code_gain_narrow at slow_cold, the three timing rows of the 55 % clock
-at slow that lost a conversion, and offset, whose two samples lost their operating point); this
-commit lists them in signoff/pending with their figures. The make target then stopped before
-`signoff/vtc.toml`; that configuration was run by hand on the same tree (SIGNOFF PASS), and the
-target now runs every configuration before it fails.
+These are the CI run's, whose ramps held 112 and 64 conversions (1.25 times the window); with the
+1.5 times ramps put back, ramp_wide holds 123 and ramp_narrow 75, about 10 % and 17 % more.
+
+Wall time: the clean-clone run of `.ci/run` on commit 407843d took 90 minutes here (5403 s, with no
+other simulation of this project running); the spec checks took 4701 s and the planted fault 484 s.
+Every bench ran slower than in the clean-clone run of a1c92b0 (78 minutes), ramp_wide aside, which
+had fewer conversions. That is inside the plan's 100 minutes, but the longest single runs, ramp_wide at
+fast_hot (43.1 min) and fast (38.9 min), exceed the plan's 30 (signoff/pending, ci-time). Verdict
+of that run: SIGNOFF OPEN on `signoff/tadc.toml` (every failed row listed in signoff/pending) and
+SIGNOFF PASS on `signoff/vtc.toml`.
 
 ## Layout of the project
 

@@ -525,6 +525,10 @@ Code gain (wide) at VDD 1.08 / 1.2 / 1.32 V, with G and tau at 1.08 V against 1.
   made d0 shorter, not longer; the precharge raises G / d0 from 2.6 to 3.2 /V, and would give d0
   near 0.56 ns only with 1.5 times the stack current (input fingers 1.5 times wider), a redraw of
   the input rows. Not kept in this stage.
+- **Ramps over 1.25 times the window (not kept).** To shorten CI's longest run, both ramps were cut
+  to +-100 / +-50 mV at the same 0.345 LSB step (ramp_wide 123 to 112 conversions). The locked ramp
+  rows name a ramp over 1.5 times the window, so the span is the row's, not the bench's: put back.
+  In the CI run of 407843d (with the short ramps) ramp_wide at fast_hot still took 43.1 minutes.
 - **The KLU solver gave no speed.** `option klu` in the convert bench: the same codes, 9.2 minutes
   against 8.3 with Sparse 1.3 (typical, both runs side by side sharing the cores).
 
