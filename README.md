@@ -167,6 +167,8 @@ only wall time here):
 
 These are the CI run's, whose ramps held 112 and 64 conversions (1.25 times the window); with the
 1.5 times ramps put back, ramp_wide holds 123 and ramp_narrow 75, about 10 % and 17 % more.
+ramp_wide at typical with the 1.5 times ramp, run by hand on commit 4a396d4 alone on the machine,
+took 38 minutes (no missing code, no order error, DNL 0.161 LSB).
 
 Wall time: the clean-clone run of `.ci/run` on commit 407843d took 90 minutes here (5403 s, with no
 other simulation of this project running); the spec checks took 4701 s and the planted fault 484 s.
