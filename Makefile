@@ -1,13 +1,4 @@
-# walnut-window: 4-bit windowed time-based error ADC (IHP SG13G2).
-# Targets:
-#   make cosim      Verilator library of the encoder for ngspice's d_cosim (build/cosim/encoder.so)
-#   make test       short tests of the measurement scripts and the model (pytest)
-#   make convert    one conversion run at typical (the main job): prints the bench's figures
-#   make layout     the VTC's layout from the kit's PCells (build/gds/vtc.gds)
-#   make signoff    the whole sign-off (signoff run) on every configuration in signoff/
-#   make kit        VT and KP of sg13_lv NMOS at the five corners (model/kit_vtkp.json, generated)
-#   make bias-scan  five-corner Level-1 scan of the VTC bias, with PSP sweeps at five corners and three sizes
-#   make cpu        CPU seconds per conversion of the whole circuit (one thread), from the convert run
+# walnut-window build
 SHELL := /bin/bash
 PYTHON ?= python3
 BUILD := build
@@ -20,6 +11,7 @@ RTL := rtl/encoder_cosim.sv rtl/encoder.sv
 
 all: cosim
 
+# encoder library for d_cosim
 # vlnggen names its output after the first *.v argument; with *.sv sources it writes '.so', which is
 # renamed here. Verilator is called through ngspice's own script so that the shim matches ngspice.
 $(COSIM): $(RTL)
@@ -31,12 +23,15 @@ $(COSIM): $(RTL)
 
 cosim: $(COSIM)
 
+# short tests of the scripts and the model
 test:
 	$(PYTHON) -m pytest -q tools/tests model/tests
 
+# convert bench at typical
 convert: cosim layout
 	signoff sim signoff/tadc.toml convert --corner typical
 
+# VTC layout from the PCells of the kit, and its picture
 layout: $(VTC_GDS)
 
 $(VTC_GDS): layout/vtc.py
@@ -45,12 +40,13 @@ $(VTC_GDS): layout/vtc.py
 vtc-picture: layout
 	$(PYTHON_EXE) layout/vtc.py --png doc/vtc_layout.png
 
-# every configuration runs; the target fails if any of them does
+# whole sign-off: every configuration runs, and the target fails if any of them does
 signoff: cosim layout
 	@status=0; for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml|signoff/scratch_*) continue;; esac; \
 	  echo "== signoff run $$cfg"; signoff run $$cfg || status=1; done; exit $$status
 
+# VT and KP of sg13_lv NMOS at the five corners
 kit:
 	$(PYTHON) model/extract.py
 
@@ -62,15 +58,17 @@ vtc-sweep: $(VTC_SWEEPS)
 $(BUILD)/blocks/vtc_sweep/sweep_w%/vtc_sweep.txt: benches/blocks/vtc_sweep.sp cells/vtc.sp cells/vdl_cell.sp
 	$(PYTHON) tools/blocksim.py $(subst .,,$(suffix $*)) benches/blocks/vtc_sweep.sp --param w4u=$(basename $*)u --param l4=$(basename $*)u --out $(@D)
 
+# five-corner Level-1 scan of the VTC bias with the PSP sweeps
 bias-scan: vtc-sweep
 	$(PYTHON) model/scan.py --plot --runs $(BUILD)/blocks/vtc_sweep
 
+# CPU seconds per conversion
 cpu: cosim
 	$(PYTHON) tools/cpu_per_conversion.py
 
 clean:
 	rm -rf $(BUILD)
 
-# The test command of README and CI: the encoder's library, the short tests, then the whole sign-off.
+# test command of README and CI: the encoder library, the short tests, then the whole sign-off
 .PHONY: check
 check: cosim test signoff

@@ -1,7 +1,4 @@
-convert_fast: whole converter at 500 MS/s (stretch), wide window, one conversion at the centre of each code
-* The clock period is 2 ns; each input is set at a stop 0.4 ns before its CLK rise (after the
-* previous conversion's VTC edges) and its code read three stops later. Record: samples.txt (narrow
-* vd_V code); tools/adc_figures.py fast counts the conversions whose code is wrong.
+convert_fast: codes at 500 MS/s, wide window
 .include tb/tadc_env.inc
 .param tper=2n tck0=1n ibias=20u narrow=0
 .csparam tper={tper}
@@ -12,10 +9,11 @@ Vdn vdn_s vcm dc 0
 
 .control
 set num_threads=1
-* solver: reltol 1e-3 (accuracy against CPU time, doc/failures.md); rshunt: 10 Gohm from every node to VSS so that
-* the operating point converges at slow_cold, where unit nodes behind off switches have no DC path
+* rshunt gives every node 10 Gohm to VSS: unit nodes behind off switches have no DC path, and
+* without it the operating point fails at slow_cold.
 option reltol=1e-3 trtol=1 rshunt=1e10
 save v(d0) v(d1) v(d2) v(d3)
+* inputs: two start conversions, then the centre of each code
 let b0 = 2
 let nconv = b0 + 16
 let nstop = nconv + 3
@@ -29,6 +27,8 @@ while k < nconv
   let vin[k] = (c - 7.5) * 0.010
   let k = k + 1
 end
+
+* stop 0.4 ns before each CLK rise
 let k = 1
 while k < nstop
   let ts = tck0 + k * tper - 0.4e-9
@@ -36,6 +36,8 @@ while k < nstop
   let k = k + 1
 end
 let tend = tck0 + nstop * tper
+
+* set the first input and start the record
 let half = vin[0] / 2
 let mhalf = -half
 alter Vdp dc = $&half
@@ -44,9 +46,11 @@ echo "# narrow vd_V code" > samples.txt
 echo "# expect 16" >> samples.txt
 let bad = 0
 tran 5p $&tend 0 50p
+
+* at each stop: read the code of conversion k-3, set the next input
 let k = 1
 while k < nstop
-  * the transient must have stopped exactly here (an interrupted run would put the schedule out of step)
+  * check that the transient stopped exactly here: an interrupted run puts the schedule out of step
   let n = length(time) - 1
   let tnow = time[n]
   let texp = tck0 + k * tper - 0.4e-9
@@ -55,6 +59,7 @@ while k < nstop
     echo "stop $&k reached at $&tnow s, expected $&texp s"
     break
   end
+  * read the code of conversion k-3
   let m = k - 3
   if m >= b0
     let n = length(time) - 1
@@ -62,7 +67,7 @@ while k < nstop
     let c1 = v(d1)[n]
     let c2 = v(d2)[n]
     let c3 = v(d3)[n]
-    * each bit read as 0 or 1 (a bridge output may sit a few microvolts off its level)
+    * read each bit as 0 or 1: a bridge output may sit a few microvolts off its level
     let cc = (c0 gt 0.5) + 2 * (c1 gt 0.5) + 4 * (c2 gt 0.5) + 8 * (c3 gt 0.5)
     let unk = (abs(c0 - 0.5) lt 0.4) + (abs(c1 - 0.5) lt 0.4) + (abs(c2 - 0.5) lt 0.4) + (abs(c3 - 0.5) lt 0.4)
     if unk > 0
@@ -71,6 +76,7 @@ while k < nstop
     let vm = vin[m]
     echo "0 $&vm $&cc" >> samples.txt
   end
+  * set the input of conversion k
   if k < nconv
     let half = vin[k] / 2
     let mhalf = -half
@@ -80,6 +86,8 @@ while k < nstop
   let k = k + 1
   resume
 end
+
+* flag a run out of step
 if bad > 0
   echo "transient out of step" >> samples.txt
 end

@@ -1,16 +1,4 @@
-gain: code gain of both windows from the 3-to-4 and 11-to-12 transitions, bisected in one transient
-* The transition from code k-1 to k is where arbiter k flips (below it arbiters 1..k-1 read 1 and
-* above it k+1..15 read 0, so the encoder's majority leaves T_k as it is): T4 and T12 are read directly
-* at a stop 60 ps before the next CLK rise, where the encoder registers them (at slow the sense
-* amplifiers settle only about 0.4 ns after CLKS, late in the cycle). Each input is set at another
-* stop, 0.8 ns before its CLK rise. The two searches of a window take turns, so the input of a
-* conversion depends on the result read one conversion earlier still: one step costs one conversion. The wide window goes first, its two searches taking turns; NARROW is then
-* raised and held for two settling conversions before the narrow searches. Each search starts from a
-* bracket that holds its transition for any code gain from 0.45 to 2.7 of ideal and halves it eight
-* times (to 0.29 mV wide, 0.15 mV narrow). A search that never moved one end of its bracket did not
-* find the transition inside it and writes no record, so the figures fail. Record: transitions.txt
-* (narrow k vd_V); tools/adc_figures.py gain makes each window's code gain (codes per volt, the
-* slope of the line through its two transitions) and their ratio.
+gain: code gain of both windows by bisection
 .include tb/tadc_env.inc
 .param tper=4n tck0=1n ibias=20u narrow=0
 .csparam tper={tper}
@@ -22,8 +10,8 @@ Vdn vdn_s vcm dc 0
 
 .control
 set num_threads=1
-* solver: reltol 1e-3 (accuracy against CPU time, doc/failures.md); rshunt: 10 Gohm from every node to VSS so that
-* the operating point converges at slow_cold, where unit nodes behind off switches have no DC path
+* rshunt gives every node 10 Gohm to VSS: unit nodes behind off switches have no DC path, and
+* without it the operating point fails at slow_cold.
 option reltol=1e-3 trtol=1 rshunt=1e10
 save v(t4) v(t12)
 * the four searches: window flag, transition, bracket (V)
@@ -39,6 +27,8 @@ let w0 = 3
 let n0 = w0 + 2 * nsteps + 2
 let nconv = n0 + 2 * nsteps
 let vin = vector(nconv) * 0
+
+* search of each conversion (-1: none); the two searches of a window take turns
 let sid = vector(nconv) * 0 - 1
 let k = w0
 while k < nconv
@@ -50,7 +40,9 @@ while k < nconv
   end
   let k = k + 1
 end
+
 * two stops a conversion: 0.8 ns before CLK rise k (set input k) and 60 ps before it (read T of k-1)
+* T is read this late because at slow the sense amplifiers settle only about 0.4 ns after CLKS.
 let k = 1
 while k < nconv + 1
   let ts = tck0 + k * tper - 0.8e-9
@@ -60,13 +52,17 @@ while k < nconv + 1
   let k = k + 1
 end
 let tend = tck0 + (nconv + 1) * tper
+
+* start at vd = 0
 alter Vdp dc = 0
 alter Vdn dc = 0
 let bad = 0
 tran 5p $&tend 0 50p
+
+* at each conversion: set its input, then move the bracket of the conversion before
 let k = 1
 while k < nconv + 1
-  * stop A of conversion k: the transient must have stopped exactly here
+  * check stop A of conversion k: an interrupted run puts the schedule out of step
   let n = length(time) - 1
   let tnow = time[n]
   let texp = tck0 + k * tper - 0.8e-9
@@ -84,13 +80,14 @@ while k < nconv + 1
     let mhalf = -half
     alter Vdp dc = $&half
     alter Vdn dc = $&mhalf
+    * raise NARROW after the wide searches
     if k = w0 + 2 * nsteps
       let nv = vdd
       alter Vnar dc = $&nv
     end
   end
   resume
-  * stop B of conversion k: read T of conversion k-1
+  * check stop B of conversion k
   let n = length(time) - 1
   let tnow = time[n]
   let texp = tck0 + k * tper - 0.06e-9
@@ -99,6 +96,7 @@ while k < nconv + 1
     echo "stop B $&k reached at $&tnow s, expected $&texp s"
     break
   end
+  * read T of conversion k-1 and move its bracket
   let m = k - 1
   if sid[m] >= 0
     let s = sid[m]
@@ -118,6 +116,8 @@ while k < nconv + 1
   let k = k + 1
   resume
 end
+
+* write each transition whose bracket moved at both ends
 echo "# narrow k vd_V" > transitions.txt
 echo "# expect 4" >> transitions.txt
 let s = 0
@@ -130,6 +130,8 @@ while s < 4
   end
   let s = s + 1
 end
+
+* flag a run out of step
 if bad > 0
   echo "transient out of step" >> transitions.txt
 end

@@ -10,13 +10,16 @@ Vdn vdn_s vcm dc 0
 
 .control
 set num_threads=1
-* solver: trtol 1 as every timing bench; rshunt for the operating point at slow_cold (doc/failures.md)
+* rshunt gives every node 10 Gohm to VSS: unit nodes behind off switches have no DC path, and
+* without it the operating point fails at slow_cold.
 option reltol=1e-3 trtol=1 rshunt=1e10
 save v(xdut.p8) v(xdut.n8)
 * schedule: two start conversions, then previous sample and test conversion in pairs
 compose m_vd values 0 0 0.120 (-0.002) 0.120 0.002 (-0.120) (-0.002) (-0.120) 0.002
 compose m_test values 0 0 0 1 0 1 0 1 0 1
 let m_nconv = length(m_vd)
+
+* stop 0.8 ns before each CLK rise
 let k = 1
 while k < m_nconv
   let ts = tck0 + k * tper - 0.8e-9
@@ -24,6 +27,8 @@ while k < m_nconv
   let k = k + 1
 end
 let tend = tck0 + m_nconv * tper
+
+* set the first input
 let half = m_vd[0] / 2
 let mhalf = -half
 alter Vdp dc = $&half
@@ -34,6 +39,7 @@ tran 5p $&tend 0 50p
 * set the input of each conversion at its stop
 let k = 1
 while k < m_nconv
+  * check that the transient stopped exactly here: an interrupted run puts the schedule out of step
   let n = length(time) - 1
   let tnow = time[n]
   let texp = tck0 + k * tper - 0.8e-9
@@ -51,8 +57,8 @@ while k < m_nconv
 end
 
 * measure the tap-8 split of each test conversion
-* The split t(N8) - t(P8) is what arbiter 8 decides on, so its zero crossing is the 7-to-8
-* transition less the arbiter's own offset, which no previous sample moves.
+* Its zero crossing is the 7-to-8 transition less the offset of arbiter 8, which no previous sample
+* moves.
 echo "# prev_V vd_V split_s" > splits.txt
 echo "# expect 4" >> splits.txt
 let vh = vdd / 2
@@ -77,6 +83,8 @@ while k < m_nconv
   end
   let k = k + 1
 end
+
+* flag a run out of step
 if bad > 0
   echo "transient out of step" >> splits.txt
 end

@@ -1,11 +1,4 @@
-offset: mid-scale offset of the whole converter (wide window), one mismatch sample per run
-* The 7-to-8 code transition is where arbiter 8 flips (arbiters 1-7 read 1 and 9-15 read 0 there,
-* so the encoder's majority leaves T8 as it is): its output T8 is read directly at the stop 0.3 ns
-* before the next CLK rise (the sense amplifier has decided by then), so one bisection step costs
-* one conversion. Three conversions at vd = 0 start the circuit (reset, first
-* edges); eight steps then halve the bracket -40..+40 mV to 0.31 mV. A search that never moved one
-* end of its bracket writes no record, so the figure fails. Record: transitions.txt (k vd_V, k = 8);
-* tools/adc_figures.py offset prints midscale_mv. signoff sets the mismatch seed of each run.
+offset: mid-scale offset, one mismatch sample per run
 .include tb/tadc_env.inc
 .param tper=4n tck0=1n ibias=20u narrow=0
 .csparam tper={tper}
@@ -17,11 +10,11 @@ Vdn vdn_s vcm dc 0
 
 .control
 set num_threads=1
-* solver: reltol 1e-3 (accuracy against CPU time, doc/failures.md); rshunt: 1 Gohm from every node to VSS so that
-* unit nodes behind off switches have a DC path; 1 Gohm, not the 10 of the corner benches: with 10 two
-* mismatch samples found no operating point (doc/failures.md); this bench runs at typical only
+* rshunt gives every node 1 Gohm to VSS: unit nodes behind off switches have no DC path. With the
+* 10 Gohm of the corner benches two mismatch samples found no operating point.
 option reltol=1e-3 trtol=1 rshunt=1e9
 save v(t8)
+* bracket, three start conversions, eight steps
 let lo = -0.040
 let hi = 0.040
 let movlo = 0
@@ -30,6 +23,8 @@ let b0 = 3
 let nsteps = 8
 let nconv = b0 + nsteps
 let vin = vector(nconv) * 0
+
+* stop 0.3 ns before each CLK rise, where T8 has settled
 let k = 1
 while k < nconv + 1
   let ts = tck0 + k * tper - 0.3e-9
@@ -37,13 +32,17 @@ while k < nconv + 1
   let k = k + 1
 end
 let tend = tck0 + (nconv + 1) * tper
+
+* start at vd = 0
 alter Vdp dc = 0
 alter Vdn dc = 0
 let bad = 0
 tran 5p $&tend 0 50p
+
+* at each stop: move the bracket by T8 of conversion k-1, set the next input
 let k = 1
 while k < nconv + 1
-  * the transient must have stopped exactly here (an interrupted run would put the schedule out of step)
+  * check that the transient stopped exactly here: an interrupted run puts the schedule out of step
   let n = length(time) - 1
   let tnow = time[n]
   let texp = tck0 + k * tper - 0.3e-9
@@ -52,7 +51,7 @@ while k < nconv + 1
     echo "stop $&k reached at $&tnow s, expected $&texp s"
     break
   end
-  * T8 of conversion k-1
+  * read T8 of conversion k-1
   let m = k - 1
   if m >= b0
     let n = length(time) - 1
@@ -65,6 +64,7 @@ while k < nconv + 1
       let movlo = 1
     end
   end
+  * set the input of conversion k, the middle of the bracket
   if k < nconv
     if k >= b0
       let vin[k] = (lo + hi) / 2
@@ -77,12 +77,16 @@ while k < nconv + 1
   let k = k + 1
   resume
 end
+
+* write the transition if both ends of the bracket moved
 echo "# k vd_V" > transitions.txt
 echo "# expect 1" >> transitions.txt
 if movlo * movhi > 0.5
   let tk = (lo + hi) / 2
   echo "8 $&tk" >> transitions.txt
 end
+
+* flag a run out of step
 if bad > 0
   echo "transient out of step" >> transitions.txt
 end

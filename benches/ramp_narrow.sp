@@ -1,8 +1,4 @@
-ramp_narrow: narrow window, slow ramp over 1.5 times the window (codes and their order)
-* One transient. NARROW is high from the start. Conversions 0-1 span the encoder reset (input at the
-* ramp's start); conversions 2..71: ramp from -60 mV to +60 mV in 70 equal steps (1.74 mV, 0.35 narrow
-* LSB); the last codes are read three stops later. Record: samples.txt (vd_V code of each ramp
-* conversion); tools/adc_figures.py codes makes missing_codes and order_errors.
+ramp_narrow: narrow-window ramp over 1.5 windows
 .include tb/tadc_env.inc
 .param tper=4n tck0=1n ibias=20u narrow=1
 .csparam tper={tper}
@@ -13,10 +9,11 @@ Vdn vdn_s vcm dc 0
 
 .control
 set num_threads=1
-* solver: reltol 1e-3 (accuracy against CPU time, doc/failures.md); rshunt: 10 Gohm from every node to VSS so that
-* the operating point converges at slow_cold, where unit nodes behind off switches have no DC path
-option reltol=1e-3 trtol=1 rshunt=1e10
+* rshunt gives every node 1 Gohm to VSS: unit nodes behind off switches have no DC path. With
+* 10 Gohm the operating point failed at typical with the ramp's first input, -60 mV.
+option reltol=1e-3 trtol=1 rshunt=1e9
 save v(d0) v(d1) v(d2) v(d3)
+* ramp: 70 inputs from -60 to +60 mV after two start conversions
 let nramp = 70
 let vlo = -0.060
 let vstep = 0.120 / (nramp - 1)
@@ -25,6 +22,8 @@ let rend = r0 + nramp
 let nconv = rend
 let nstop = nconv + 3
 let vin = vector(nconv) * 0
+
+* stop 0.8 ns before each CLK rise
 let k = 1
 while k < nstop
   let ts = tck0 + k * tper - 0.8e-9
@@ -32,6 +31,8 @@ while k < nstop
   let k = k + 1
 end
 let tend = tck0 + nstop * tper
+
+* input of each conversion
 let k = 0
 while k < nconv
   let j = k - r0
@@ -41,6 +42,8 @@ while k < nconv
   let vin[k] = vlo + j * vstep
   let k = k + 1
 end
+
+* set the first input and start the record
 let half = vin[0] / 2
 let mhalf = -half
 alter Vdp dc = $&half
@@ -49,9 +52,11 @@ echo "# vd_V code" > samples.txt
 echo "# expect $&nramp" >> samples.txt
 let bad = 0
 tran 5p $&tend 0 50p
+
+* at each stop: read the code of conversion k-3, set the next input
 let k = 1
 while k < nstop
-  * the transient must have stopped exactly here (an interrupted run would put the schedule out of step)
+  * check that the transient stopped exactly here: an interrupted run puts the schedule out of step
   let n = length(time) - 1
   let tnow = time[n]
   let texp = tck0 + k * tper - 0.8e-9
@@ -60,6 +65,7 @@ while k < nstop
     echo "stop $&k reached at $&tnow s, expected $&texp s"
     break
   end
+  * read the code of conversion k-3
   let m = k - 3
   if m >= r0
     let n = length(time) - 1
@@ -67,7 +73,7 @@ while k < nstop
     let c1 = v(d1)[n]
     let c2 = v(d2)[n]
     let c3 = v(d3)[n]
-    * each bit read as 0 or 1 (a bridge output may sit a few microvolts off its level)
+    * read each bit as 0 or 1: a bridge output may sit a few microvolts off its level
     let cc = (c0 gt 0.5) + 2 * (c1 gt 0.5) + 4 * (c2 gt 0.5) + 8 * (c3 gt 0.5)
     let unk = (abs(c0 - 0.5) lt 0.4) + (abs(c1 - 0.5) lt 0.4) + (abs(c2 - 0.5) lt 0.4) + (abs(c3 - 0.5) lt 0.4)
     if unk > 0
@@ -76,6 +82,7 @@ while k < nstop
     let vm = vin[m]
     echo "$&vm $&cc" >> samples.txt
   end
+  * set the input of conversion k
   if k < nconv
     let half = vin[k] / 2
     let mhalf = -half
@@ -85,6 +92,8 @@ while k < nstop
   let k = k + 1
   resume
 end
+
+* flag a run out of step
 if bad > 0
   echo "transient out of step" >> samples.txt
 end

@@ -1,13 +1,4 @@
-ramp_wide: wide window, slow ramp over 1.5 times the window, then three bisection steps on each transition
-* One transient. Conversions 0-1 span the encoder reset (input at the ramp's start). Conversions
-* 2..71: ramp from -120 mV to +120 mV in 70 equal steps (3.48 mV, 0.35 LSB). Three more conversions
-* hold the last input while the last ramp codes come out of the encoder. Then each of the 15
-* transitions is bisected three times inside its ramp bracket (one step = one conversion; the 15
-* transitions take turns, so each step's code, read three stops later, is known before that
-* transition's next turn). The transition is the middle of its final bracket (resolution 0.044 LSB).
-* Records: samples.txt (vd_V code of each ramp conversion) and transitions.txt (k vd_V, k = 1..15,
-* the input where the code steps from k-1 to k); tools/adc_figures.py ramp makes the figures.
-* A transition that the ramp never shows has no bracket and no record: the figures then fail.
+ramp_wide: wide-window ramp and its transitions
 .include tb/tadc_env.inc
 .param tper=4n tck0=1n ibias=20u narrow=0
 .csparam tper={tper}
@@ -18,10 +9,11 @@ Vdn vdn_s vcm dc 0
 
 .control
 set num_threads=1
-* solver: reltol 1e-3 (accuracy against CPU time, doc/failures.md); rshunt: 10 Gohm from every node to VSS so that
-* the operating point converges at slow_cold, where unit nodes behind off switches have no DC path
+* rshunt gives every node 10 Gohm to VSS: unit nodes behind off switches have no DC path, and
+* without it the operating point fails at slow_cold.
 option reltol=1e-3 trtol=1 rshunt=1e10
 save v(d0) v(d1) v(d2) v(d3)
+* ramp of 70 inputs, then three bisection steps on each of the 15 transitions
 let nramp = 70
 let vlo = -0.120
 let vstep = 0.240 / (nramp - 1)
@@ -36,6 +28,8 @@ let code = vector(nconv) * 0 - 2
 let lo = vector(16) * 0
 let hi = vector(16) * 0
 let found = vector(16) * 0
+
+* stop 0.8 ns before each CLK rise
 let k = 1
 while k < nstop
   let ts = tck0 + k * tper - 0.8e-9
@@ -43,6 +37,7 @@ while k < nstop
   let k = k + 1
 end
 let tend = tck0 + nstop * tper
+
 * input of conversion k before the bisection
 let k = 0
 while k < b0
@@ -56,6 +51,8 @@ while k < b0
   let vin[k] = vlo + j * vstep
   let k = k + 1
 end
+
+* set the first input and start the record
 let half = vin[0] / 2
 let mhalf = -half
 alter Vdp dc = $&half
@@ -64,9 +61,11 @@ echo "# vd_V code" > samples.txt
 echo "# expect $&nramp" >> samples.txt
 let bad = 0
 tran 5p $&tend 0 50p
+
+* at each stop: read the code of conversion k-3, then set the input of conversion k
 let k = 1
 while k < nstop
-  * the transient must have stopped exactly here (an interrupted run would put the schedule out of step)
+  * check that the transient stopped exactly here: an interrupted run puts the schedule out of step
   let n = length(time) - 1
   let tnow = time[n]
   let texp = tck0 + k * tper - 0.8e-9
@@ -83,7 +82,7 @@ while k < nstop
     let c1 = v(d1)[n]
     let c2 = v(d2)[n]
     let c3 = v(d3)[n]
-    * each bit read as 0 or 1 (a bridge output may sit a few microvolts off its level)
+    * read each bit as 0 or 1: a bridge output may sit a few microvolts off its level
     let cc = (c0 gt 0.5) + 2 * (c1 gt 0.5) + 4 * (c2 gt 0.5) + 8 * (c3 gt 0.5)
     let unk = (abs(c0 - 0.5) lt 0.4) + (abs(c1 - 0.5) lt 0.4) + (abs(c2 - 0.5) lt 0.4) + (abs(c3 - 0.5) lt 0.4)
     if unk > 0
@@ -97,7 +96,7 @@ while k < nstop
       end
     end
     if m >= b0
-      * a bisection step's result: move the bracket of its transition
+      * move the bracket of the transition that this step searched
       let kk = 1 + (m - b0) % 15
       let mid = vin[m]
       if cc >= kk
@@ -149,12 +148,8 @@ while k < nstop
   let k = k + 1
   resume
 end
-let nfound = 0
-let kk = 1
-while kk < 16
-  let nfound = nfound + found[kk]
-  let kk = kk + 1
-end
+
+* write the middle of each final bracket
 echo "# k vd_V" > transitions.txt
 echo "# expect 15" >> transitions.txt
 let kk = 1
@@ -165,6 +160,8 @@ while kk < 16
   end
   let kk = kk + 1
 end
+
+* flag a run out of step
 if bad > 0
   echo "transient out of step" >> samples.txt
 end

@@ -11,17 +11,15 @@ Vdn vdn_s vcm dc 0
 
 .control
 set num_threads=1
-* rshunt: the operating point at slow_cold (doc/failures.md, whole converter)
+* rshunt gives every node 10 Gohm to VSS: unit nodes behind off switches have no DC path, and
+* without it the operating point fails at slow_cold.
 option trtol=1 reltol=1e-3 rshunt=1e10
 save v(clk) v(xdut.clks) v(xdut.clkv) v(t1) v(t15)
 save v(xdut.p1) v(xdut.n1) v(xdut.p15) v(xdut.n15)
 save v(xdut.xa1.qa) v(xdut.xa1.qb) v(xdut.xa15.qa) v(xdut.xa15.qb)
 
 * schedule, wide window: large steps, two probes near the 14->15 transition, then five conversions
-* aimed at a split t(N15) - t(P15) of sch_tgt ps (mode 1) by a straight line through the measured
-* splits of conversions sch_ia and sch_ib; a split is known two stops after its own conversion.
-* Two aimed splits near each other differ by little more than the memory scatter (0.77 and 0.70 ps
-* at fast), so their slope is checked against the two probes' (conversions 5 and 6, 10 mV apart).
+* aimed at a split t(N15) - t(P15) of sch_tgt ps (mode 1) through the splits of sch_ia and sch_ib
 compose sch_mode values 0 0 0 0 0 0 0 0 1 1 1 1 1 0 0
 compose sch_vd values 0 0 0.12 (-0.12) 0.12 0.075 0.085 (-0.12) 0 0 0 0 0 0.12 0
 compose sch_tgt values 0 0 0 0 0 0 0 0 (-1.2) 1.2 0 (-1.2) 1.2 0 0

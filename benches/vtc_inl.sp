@@ -1,16 +1,4 @@
-vtc_inl: VTC differential delay against differential input, 17 points over +-80 mV in one transient
-* CLKV from a pulse source through two sg13_lv inverters (the clkgen output driver's size);
-* VINP/VINN = VREF +- vd/2 stepped by PWL behind 1 kohm, 2.0 ns after each CLKV rise (both
-* OUT edges of that point are done) so that each point settles for 2.0 ns before its own rise
-* (the input device's channel charge settles through the Vconst device: 0.24 ns at 20 uA);
-* IBIAS from a current source with 10 Meg in parallel; VREF from 0.7 V behind 100 ohm;
-* each half loaded by a vdl_cell (offset-cell position, load switches off) and a second one;
-* VDB loaded by an estimate of the line's and clkgen's starving gates.
-* dt = t(OUTN rise) - t(OUTP rise) at VDD/2, written per point to vtc_dt.txt (vd_mV dt_ps);
-* tools/vtc_inl.py turns it into inl_pct. Also printed: the end-point gain, the mid-scale delay
-* d0 (CLKV rise to the mean OUT rise at vd = 0, both at VDD/2), the block's power from VDD
-* (IBIAS included; the VRG divider's 4 uA come from VREF), VCONST, VDB and the current of the
-* VDB convention's device, the recovery (CLKV fall to OUT fall) and X at the next CLKV rise.
+vtc_inl: VTC differential delay over +-80 mV
 
 .include ../cells/vtc.sp
 .include ../cells/vdl_cell.sp
@@ -20,7 +8,7 @@ vtc_inl: VTC differential delay against differential input, 17 points over +-80 
 VDD  vdd  0 {vdd}
 VDDB vddb 0 {vdd}
 
-* ---- clock: pulse behind 100 ohm, two inverters (bench supply) ----
+* clock: pulse behind 100 ohm, two inverters (bench supply)
 VCK  ck0 0 PULSE(0 {vdd} 0.5n 50p 50p 3.05n 4n)
 RCK  ck0 ck1 100
 XC1P ck2 ck1 vddb vddb sg13_lv_pmos w=2u l=0.13u
@@ -29,13 +17,13 @@ XC2P clkv ck2 vddb vddb sg13_lv_pmos w=4u l=0.13u
 XC2N clkv ck2 0 0 sg13_lv_nmos w=2u l=0.13u
 Cw_clkv clkv 0 10f      ; estimated wire load: clkgen to the two half-cells, ~50 um
 
-* ---- reference, bias current ----
+* reference and bias current
 VSREF srefv 0 {vref}
 RREF  srefv vref 100
 IIB   vdd ibias {ibias}
 RIB   vdd ibias 10Meg
 
-* ---- inputs: vd = -80 mV (two warm-up cycles), then -80..+80 mV in 10 mV steps ----
+* inputs: vd = -80 mV (two warm-up cycles), then -80..+80 mV in 10 mV steps, 2.0 ns after each CLKV rise
 VSINP sinp 0 PWL(0 {vref-0.040}
 + 10.50n {vref-0.040} 10.55n {vref-0.035}
 + 14.50n {vref-0.035} 14.55n {vref-0.030}
@@ -73,19 +61,18 @@ VSINN sinn 0 PWL(0 {vref+0.040}
 RINP sinp vinp 1k
 RINN sinn vinn 1k
 
-* ---- the block ----
+* the block
 XDUT clkv vinp vinn vref ibias vconst vdb outp outn vdd 0 vtc
 
-* ---- loads: a vdl_cell on each output (offset-cell position, switches off), then a second one ----
+* loads: a vdl_cell on each output (offset-cell position, switches off), then a second one
 Cw_outp outp 0 1f       ; estimated wire load: VTC output to the first delay cell, ~5 um
 Cw_outn outn 0 1f       ; estimated wire load: VTC output to the first delay cell, ~5 um
 XLP1 outp lp1 0 0 vdb vddb 0 vdl_cell
 XLP2 lp1  lp2 0 0 vdb vddb 0 vdl_cell
 XLN1 outn ln1 0 0 vdb vddb 0 vdl_cell
 XLN2 ln1  ln2 0 0 vdb vddb 0 vdl_cell
-* VDB consumers not in this bench (the other 26 cells of the line and clkgen's stages):
-* 26 starving gates of w=30u l=0.3u (cells/vdl_cell.sp), an estimate
-XVDBL 0 vdb 0 0 sg13_lv_nmos w=780u l=0.3u ng=78
+* VDB load: an estimate of the starving gates of the line and clkgen that this bench leaves out
+XVDBL 0 vdb 0 0 sg13_lv_nmos w=1260u l=0.3u ng=126   ; 24 step cells (45u), 2 offset cells (90u), the clkgen timer (2u)
 Cw_vdb vdb 0 20f        ; estimated wire load: VDB along the line and to clkgen, ~100 um
 * VDB probe: the convention's diode device, w=1u l=0.3u, drain at VDD/2 (its current should be ~10 uA)
 VPRB prb 0 {vdd/2}
@@ -96,6 +83,8 @@ set num_threads=1
 option method=gear reltol=1e-4 trtol=1
 save v(vdd) v(clkv) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(vconst) v(vdb) i(vdd) i(vprb)
 tran 2p 76n
+
+* measure dt of the 17 points, checking that each edge falls in its own cycle
 echo "# vd_mV dt_ps" > vtc_dt.txt
 let half = 0.5*v(vdd)[0]
 let nbad = 0
@@ -128,7 +117,8 @@ while k < 17
   end
   let k = k + 1
 end
-* recovery after point 15: CLKV fall to OUT fall, and X at the next CLKV rise
+
+* measure the recovery after point 15: CLKV fall to OUT fall, and X at the next CLKV rise
 let tcf = -1
 let tpf = -1
 let tnf = -1
@@ -149,6 +139,8 @@ let xpre = xp_pre
 if xn_pre < xpre
   let xpre = xn_pre
 end
+
+* report gain, d0, power, bias and recovery
 let gain = (dt_hi - dt_lo)*1e12/160
 let d0ns = d0*1e9
 meas tran ivdd avg i(vdd) from=8n to=76n

@@ -1,17 +1,11 @@
-* clkgen: converter clocks, CLKS self-timed from the line's last taps
+* clkgen: CLKV and CLKS
 .subckt clkgen CLK VDB P15 N15 CLKV CLKS VDD VSS
 * receiver
 XRP   CKB  CLK  VDD VDD sg13_lv_pmos w=2u l=0.13u      ; receiver of the bench clock
 XRN   CKB  CLK  VSS VSS sg13_lv_nmos w=8u l=0.13u      ; switches low in CLK's swing: a 300 ps edge costs little
 
-* CLKS rises a fixed delay after the first of the last taps (P15, N15) rises. The latest tie of any
-* arbiter is the tie at arbiter 15, where that first tap is also the later one, so the sense
-* amplifiers' setup is that delay at every corner and input, whatever the line's latency.
-* tap latch: SB = NOT((P15 or N15) and (EN or (S and CLKVB))), EN = ARM and CLKV. Set by the first last
-* tap while armed; held while CLKV is low and a last tap is high; cleared once both last taps are low
-* or CLKV rises, and so low at DC, where CLK is low and the line at rest. Each tap drives one NMOS
-* and two PMOS, one at each place of the two mirrored PMOS stacks, so P15 and N15 see equal loads
-* (review R8).
+* tap latch: SB = NOT((P15 or N15) and (EN or (S and CLKVB))), EN = ARM and CLKV
+* Each last tap drives one NMOS and two PMOS, one in each mirrored stack: equal loads on P15 and N15.
 XEP1  ENB  ARM  VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XEP2  ENB  CLKV VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XEN1  ENB  ARM  EN1 VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -33,16 +27,13 @@ XTP7  TP3  CLKVB VDD VDD sg13_lv_pmos w=1u l=0.13u
 XSIP  S    SB   VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XSIN  S    SB   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* setup delay: an RC of the kit's poly resistor and the CLKS driver's gates, whose delay moves less
-* over the corners than a gate's, with one gate before it and one after it. Each stage between costs
-* about 100 ps at slow, so the RC drives the CLKS driver directly.
+* setup delay
+* The RC drives the CLKS driver directly: each stage between costs about 100 ps at slow.
 XDR   SB   DD   VSS rppd w=0.5u l=6.3u                 ; about 3.5 kohm: setup about 170 ps at fast
 XS2P  CLKS DD   VDD VDD sg13_lv_pmos w=12u l=0.13u     ; about 100 fF of CLKS load
 XS2N  CLKS DD   VSS VSS sg13_lv_nmos w=6u l=0.13u
 
-* ARM = NOT((P15 or N15) and (ARMB or CLKVB)): set once both last taps are low, cleared when CLKV
-* falls. It allows one CLKS per conversion: the taps of a conversion may still be high at the next
-* CLK rise (the slow line resets last at tap 15).
+* ARM = NOT((P15 or N15) and (ARMB or CLKVB)): one CLKS per conversion
 XMN1  ARM  P15  MN1 VSS sg13_lv_nmos w=0.3u l=0.13u    ; the same load on both taps
 XMN2  ARM  N15  MN1 VSS sg13_lv_nmos w=0.3u l=0.13u
 XMN3  MN1  ARMB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -54,10 +45,8 @@ XMP4  MP2  CLKVB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMIP  ARMB ARM  VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMIN  ARMB ARM  VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* FIRED = (S and EN) or (CLK and (FIRED or not ENDED)). It takes SB ahead of the RC: the taps of
-* arbiter 1 fall about 1 ns after CLKV at slow and 0.3 ns at fast, so CLKV may fall before CLKS rises,
-* and the line starts its reset earlier. S and EN ends as CLKV falls (through ENB), so FIRED lets go
-* then when CLK is already low.
+* FIRED = (S and EN) or (CLK and (FIRED or not ENDED))
+* FIRED takes SB ahead of the RC, so CLKV may fall before CLKS rises.
 XFN1  FIRED SB  FN  VSS sg13_lv_nmos w=1u l=0.13u
 XFN2  FIRED ENB FN  VSS sg13_lv_nmos w=1u l=0.13u
 XFN3  FN   FIREDB FN2 VSS sg13_lv_nmos w=1u l=0.13u
@@ -73,12 +62,9 @@ XFIN  FIREDB FIRED VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XFDP  FIREDD FIREDB VDD VDD sg13_lv_pmos w=3u l=0.13u  ; drives CLKV's rising-edge PMOS
 XFDN  FIREDD FIREDB VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
-* recovery (review K1): ENDED = FIREDD or S or (ARM and CLKVB) or (ENDED and CLK). Low while CLK is
-* low and CLKV high with no tap latched (a conversion waiting for its taps); high once it fired, or
-* with an armed line at rest, so high at DC, where its hold is open. A conversion that never fired
-* (a last tap that never fell, so ARM was never set) reaches the next CLK rise with ENDED low, and
-* FIRED then holds CLKV low for that whole period: one full precharge, after which the line is at
-* rest and ARM is set.
+* recovery: ENDED = FIREDD or S or (ARM and CLKVB) or (ENDED and CLK)
+* A conversion that never fired reaches the next CLK rise with ENDED low, and FIRED then holds CLKV
+* low for that whole period.
 XDN1  ENDEDB FIREDD VSS VSS sg13_lv_nmos w=1u l=0.13u
 XDN2  ENDEDB S    VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XDN3  ENDEDB ARM  DN1 VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -94,11 +80,8 @@ XDP6  DP3  CLK  VDD VDD sg13_lv_pmos w=1u l=0.13u
 XDIP  ENDED ENDEDB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XDIN  ENDED ENDEDB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* hold timer: after CLK falls, XH (falling at twice the VDB diode's current) holds CLKV high until
-* FIRED ends it, which FIRED does first at 45 % duty and every corner; FIRED grounds XH, so CLKV
-* cannot return once FIRED lets go. The hold does not latch CLKV at DC, where a latch closes a loop
-* through the VTC and the line. Where the timer is shorter than CLK's low time (not at slow) it also
-* ends a conversion whose taps never arrive.
+* hold timer: XH holds CLKV high after CLK falls until FIRED grounds it
+* A timer, not a latch: a latch on CLKV would close a loop through the VTC and the line at DC.
 XHP1  XH   CKB  HP  VDD sg13_lv_pmos w=2u l=0.13u      ; resets XH within ~50 ps of the CLK rise
 XHP2  HP   FIREDD VDD VDD sg13_lv_pmos w=2u l=0.13u    ; but not while FIRED holds XH low
 XHN   XH   CKB  HS  VSS sg13_lv_nmos w=0.5u l=0.13u    ; switch in series with the starving device

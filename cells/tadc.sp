@@ -1,15 +1,4 @@
-* tadc: top of the 4-bit windowed time-based error ADC (IHP SG13G2, VDD 1.2 V, 250 MS/s).
-*
-* CLK (bench) -> clkgen -> CLKV (VTC clock, rising two gates after CLK rises, falling once the
-* line's last taps have fired) and CLKS (sense-amplifier clock, rising a fixed setup delay after the
-* first of P15 and N15). IBIAS -> Vconst replica -> VCONST; the stack replica in the VTC
-* makes VDB for every starved delay stage (delay line and clkgen's hold timer). VINP/VINN -> VTC -> OUTP/OUTN ->
-* Vernier line (NARROW halves the step) -> taps P1..P15 / N1..N15 -> 15 arbiters on CLKS ->
-* T1..T15 (thermometer, T_k = 1 when the P edge led at tap k) -> the encoder (rtl/encoder.sv,
-* outside this netlist: it is logic, co-simulated in the benches).
-*
-* Wire loads between the blocks are estimates for a compact floorplan (about 0.2 fF per um of
-* Metal2/3 over substrate): they are marked 'estimated wire load' and stand until extraction.
+* tadc: converter top
 .include vtc.sp
 .include vdl.sp
 .include arbiter.sp

@@ -1,42 +1,7 @@
 * vdl: Vernier delay line
-*
-* OUTP -> offset cell (P side) -> 14 slow cells; OUTN -> offset cell (N side) -> 14 fast cells.
-* Tap k (k = 1..15) is taken after the offset cell and k-1 step cells, so at tap k the P edge
-* arrives dt + (8-k)*tau before the N edge: +7 tau at tap 1, 0 at tap 8, -7 tau at tap 15.
-* Information edges rise at every tap; the low phase resets the line behind them.
-* Step cells: P side slow (EN1 = VDD, EN2 = ENW: two units in wide, one in narrow), N side fast
-* (EN1 = EN2 = VSS, both units present and off). ENW = NOT NARROW.
-* Wire loads are estimates and stand until extraction: 0.5 fF on each line node (cell to next
-* cell and its buffer, abutted), 1 fF on each tap (buffer to arbiter input, about 5 um of Metal2
-* at 0.2 fF/um).
 .include vdl_cell.sp
 
-* offset cells
-* The vdl_cell circuit at twice its width (two input switches, a starving device of two, 28 load
-* units on X), followed by two inverters. The N side has all 28 units on in the wide window and 14
-* in the narrow one; the P side carries the same units with their switches off (design review R5).
-* The doubled cell runs its switches and starving device at the step cell's current density, so
-* the offset follows tau over the corners; a single wider switch at the step cell's current (XS
-* then saturated, the step cells' XS not) put the offset at 5.9 tau at slow_cold and 7.9 tau at
-* fast_hot (wide, benches/blocks/vdl_centre.sp, schematic). Doubling cuts by sqrt(2) the threshold
-* mismatch of XN1 and XS, which set most of the line's delay mismatch at tap 1. It loads the VTC
-* output with two vdl_cell switch gates, not one.
-* The buffer gives P1 and N1 the same sharp edge: X of the N side falls 5 to 8 times slower than
-* on the P side, and passed on, that slope made the first step 4 to 8 ps short. The line alone
-* wants units 2.9 % (both windows) and 2.2 % (wide only) longer than the step cell's 0.735u: a step
-* cell's unit also slows its output edge and so the next slow cell, which the buffer stops here.
-* With them t(N8) - t(P8) at dt = 0 is -0.34 ps (wide) and +0.27 ps (narrow) at typical, tau 17.5
-* and 8.8 ps (benches/blocks/vdl_line.sp, schematic). The offset spans 6.99 to 7.46 tau (wide) and
-* 6.94 to 7.20 tau (narrow) over the five corners, highest at fast_hot and slow (vdl_centre).
-* The whole converter then read its 7-to-8 transition at -1.4 mV (typical) and -3.9 mV (slow_cold),
-* wide, and -2.1 mV at both, narrow (offset bench, drawn VTC): the rest of the converter's share. The
-* units that both windows use (XCA) are shortened from 0.756u to 0.71u, which moves both windows
-* by about the same time: +0.8 / -1.7 mV wide, +0.2 / +0.1 mV narrow at typical / slow_cold (offset
-* bench, and a copy of it with NARROW high run by hand, drawn VTC).
-* XP1 resets X with its 28 load units within the CLKV low phase at slow (memory bench): at a
-* single vdl_cell's width X was still 0.2 to 0.5 V short of VDD at the next CLK rise there, by an
-* amount that followed the previous sample.
-
+* offset cell: the vdl_cell at twice its width, then a two-inverter buffer
 .subckt vdl_ofs IN OUT ENA ENW VDB VDD VSS
 XP1 X   IN  VDD VDD sg13_lv_pmos w=5.4u l=0.13u        ; three vdl_cell resets: X and its units back at VDD before the next sample
 XN1A X  IN  M   VSS sg13_lv_nmos w=1.5u l=0.13u        ; two vdl_cell switches: two draws of L, whose mismatch no width averages
@@ -54,11 +19,7 @@ XCB  UB  X   UB  VSS sg13_lv_nmos w=8.4u l=0.751u ng=28 ; 14 load units on in th
 XWB  UB  ENW VSS VSS sg13_lv_nmos w=21u l=0.13u ng=28  ; their switch
 .ends vdl_ofs
 
-* tap buffer
-* Keeps the arbiter's load off the line: a NAND-latch arbiter loads its later input less than its
-* earlier one, which on bare line nodes made the steps about 7 ps longer where the P edge leads.
-* The first inverter's NMOS carries the information edge, so it takes the larger share of the
-* input area for its threshold mismatch.
+* tap buffer: keeps the arbiter's load off the line nodes
 .subckt vdl_tap IN OUT VDD VSS
 XT1P M   IN VDD VDD sg13_lv_pmos w=0.5u l=0.13u    ; reset edge only
 XT1N M   IN VSS VSS sg13_lv_nmos w=1u l=0.13u      ; input area of a 0.5u/1u pair, half its delay mismatch
@@ -66,9 +27,10 @@ XT2P OUT M  VDD VDD sg13_lv_pmos w=1.5u l=0.13u   ; drives the arbiter input (it
 XT2N OUT M  VSS VSS sg13_lv_nmos w=0.75u l=0.13u
 .ends vdl_tap
 
+* Vernier line
 .subckt vdl OUTP OUTN NARROW VDB P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15
 + N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 N15 VDD VSS
-* ENW = NOT NARROW: static, drives 14 step-cell switches and 14 offset-cell unit switches
+* ENW = NOT NARROW
 XNWP ENW NARROW VDD VDD sg13_lv_pmos w=0.5u l=0.13u   ; static enable: small devices suffice
 XNWN ENW NARROW VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * offset cells

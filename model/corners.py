@@ -1,8 +1,4 @@
-"""The five locked corners of the converter and the kit model sections that each one loads.
-
-The corner table mirrors the project's copy of the locked limits (signoff/tadc.limits.toml); it is
-read from that file so that the model never drifts from it.
-"""
+"""The five locked corners of the converter and the kit model sections that each one loads."""
 import os
 import tomllib
 

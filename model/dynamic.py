@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""Dynamic Level-1 model of the starving stack: the quasi-static pair of level1.py with the charge of S.
-
-In one ramp the stack does not reach its DC state. Node S (between the input device M3 and the
-Vconst device M4) starts at VSS, reset in precharge, and carries C_S, mostly M4's channel to its
-decoupled gate. With M3 saturated and M4 in triode (or saturated):
-
-    C_S dVS/dt = I3(VS) - I4(VS)          I3 = (b3/2) (VIN - VS - VT3)^2
-    C_X dVX/dt = -I3(VS)                  I4 = b4 ((VC - VT4) VS - VS^2/2), or (b4/2)(VC - VT4)^2
-
-and the delay is the time for X to fall from VDD to the output inverter's trip point VM. As C_S
-goes to zero this is level1.py's delay C_X (VDD - VM) / I; as C_S grows, VS stays near VSS and M3
-alone sets the current. The VS equation is stiff for small C_S, so each step solves it implicitly
-(backward Euler, Newton on VS).
-"""
+"""Dynamic Level-1 model of the starving stack: the quasi-static pair of level1.py with the charge of S."""
 import math
 
 import numpy as np
@@ -38,6 +25,10 @@ def _i4(stack, vc, vs):
     return stack.b4 * (vov4 * vs_t - 0.5 * vs_t ** 2)
 
 
+# M3 saturated over M4 in triode (or saturated), S reset to VSS in precharge:
+#     C_S dVS/dt = I3(VS) - I4(VS)          I3 = (b3/2) (VIN - VS - VT3)^2
+#     C_X dVX/dt = -I3(VS)                  I4 = b4 ((VC - VT4) VS - VS^2/2), or (b4/2) (VC - VT4)^2
+# The delay is the time for X to fall from VDD to the trip point VM.
 def ramp_delays(stack, vins, vc, c_s, c_x, swing, step=0.5e-12, t_max=20e-9, with_vs=False):
     """Delay (s) for X to fall by `swing` volts, one per gate voltage in vins (numpy array); with
     with_vs, also VS at that moment."""
@@ -49,7 +40,8 @@ def ramp_delays(stack, vins, vc, c_s, c_x, swing, step=0.5e-12, t_max=20e-9, wit
     q_end = c_x * swing
     t = 0.0
     while t < t_max and np.isnan(delay).any():
-        # solve C_S (vs_new - vs) / step = I3(vs_new) - I4(vs_new) by Newton
+        # solve C_S (vs_new - vs) / step = I3(vs_new) - I4(vs_new) by Newton: an implicit step, since
+        # the VS equation is stiff for small C_S
         v = vs.copy()
         for _ in range(6):
             f = c_s * (v - vs) / step - _i3(stack, vins, v) + _i4(stack, vc, v)

@@ -1,22 +1,7 @@
 #!/usr/bin/env python3
 """Level-1 parameters VT and KP of the kit's sg13_lv NMOS at each corner, by the two-current method.
 
-Method (Macpherson, "A Time-Based 5GS/s CMOS Analog-to-Digital Converter", sec. 3.1.3): a
-diode-connected device (saturated, VDS = VGS) is forced to two drain currents I1 < I2 and its gate
-voltages V1, V2 are read. With the square law I = (KP/2)(W/L)(VGS - VT)^2,
-
-    sqrt(I) = sqrt(KP W / 2L) (VGS - VT)
-    VT = (V1 sqrt(I2) - V2 sqrt(I1)) / (sqrt(I2) - sqrt(I1))
-    KP = (2 L / W) ((sqrt(I2) - sqrt(I1)) / (V2 - V1))^2
-
-The two currents bracket the starving stack's operating point: I1 = 8 uA and I2 = 24 uA per square
-(W/L = 1), where the input device works (VGS about 0.5 to 0.6 V at VREF = 0.7 V). Source and bulk are
-both at VSS, so body effect is not in these figures (the input device's source sits about 0.1 V up;
-the PSP simulation carries that, Level-1 does not).
-
 Usage: extract.py [--out model/kit_vtkp.json] [--work build/model/extract]
-Runs ngspice once per corner (one thread each) and writes a JSON table; exits non-zero if a run fails
-or a current is not bracketed by the sweep.
 """
 import argparse
 import json
@@ -30,13 +15,19 @@ import corners as kc  # noqa: E402
 
 LENGTHS_UM = [0.13, 0.3, 0.5, 1.0, 2.0, 3.0]   # lengths the cells use or may use
 WIDTH_PER_L = 4.0                          # W = 4 L: four squares, wide enough to keep narrow-width effects small
+# currents per square that bracket the input device's operating point
 I1_PER_SQ = 8e-6
 I2_PER_SQ = 24e-6
 VG_START, VG_STOP, VG_STEP = 0.2, 1.3, 0.002
 
 
 def two_current(v1, v2, i1, i2, w, l):
-    """VT and KP from the gate voltages v1, v2 of a saturated device at currents i1 < i2."""
+    """VT and KP from the gate voltages v1, v2 of a saturated device at currents i1 < i2.
+
+    With the square law I = (KP/2)(W/L)(VGS - VT)^2, sqrt(I) = sqrt(KP W / 2L) (VGS - VT), so
+        VT = (V1 sqrt(I2) - V2 sqrt(I1)) / (sqrt(I2) - sqrt(I1))
+        KP = (2 L / W) ((sqrt(I2) - sqrt(I1)) / (V2 - V1))^2
+    """
     if not (i2 > i1 > 0) or v2 <= v1:
         raise ValueError(f"two-current method needs i2 > i1 > 0 and v2 > v1 (got {i1}, {i2}, {v1}, {v2})")
     s1, s2 = math.sqrt(i1), math.sqrt(i2)

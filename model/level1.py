@@ -1,35 +1,5 @@
 #!/usr/bin/env python3
-"""Level-1 model of the VTC's series starving pair, and the five-corner scan of its bias point.
-
-Stack of one half-cell (architecture section 5; Macpherson, "A Time-Based 5GS/s CMOS
-Analog-to-Digital Converter", ch. 3.1.2 with the pair in series): the input device M3 (gate VIN,
-saturated) sits over the Vconst device M4 (gate VC). Square law, lambda = 0, no body effect:
-
-    M3 saturated:  I = (b3/2) (VIN - VS - VT3)^2                       b3 = KP3 W3/L3
-    M4 in triode:  I = b4 ((VC - VT4) VS - VS^2/2)    for VS < VC - VT4,  b4 = KP4 W4/L4
-    M4 saturated:  I = (b4/2) (VC - VT4)^2             (it then takes the whole current)
-
-Node X discharges from VDD to the output inverter's trip point VM, so the delay is d = Q / I with
-Q = C_X (VDD - VM), and the differential delay of the pseudo-differential pair is
-
-    dt(vd) = d(VREF - vd/2) - d(VREF + vd/2) = Q [1/I(VREF - vd/2) - 1/I(VREF + vd/2)],
-
-odd in vd. Its slope at mid-scale is G = Q gm / I^2 = d0 (gm/I), so d0 = G / (gm/I).
-
-Bias: VC comes from a diode-connected replica of M4 (width Wr, same L) fed by IBIAS:
-VC = VT4 + sqrt(2 IBIAS / (KP4 Wr/L4)). The delay cells' current comes from a stack replica (M3 with
-its gate at VRG, M4 at VC), so tau is proportional to 1/I(VRG) and the code gain (VTC gain over tau) is
-proportional to gm(VREF) I(VRG) / I(VREF)^2 (C and swing cancel to first order between the VTC and the
-delay cells).
-
-Figures per corner and bias point:
-  enob        ENOB of dt for a full-scale (+-80 mV) sine, from an FFT of 64 coherent samples
-  gm_over_i   gm/I of the stack at VIN = VREF (1/V)
-  code_gain   code gain relative to the typical corner at the same bench current and sizes
-  offset_gain (dI/dVC)/(dI/dVIN) at VREF: how M4's VT mismatch reaches the input
-  sat_margin  VIN at which M4 saturates, minus the top of the wide window per side (VREF + 40 mV) (V)
-  d0_rel      mid-scale delay relative to the typical corner (same C, Q follows VDD)
-"""
+"""Level-1 model of the VTC's series starving pair, and the five-corner scan of its bias point."""
 import json
 import math
 import os
@@ -63,6 +33,10 @@ def vt_kp(kit_corner, l_um):
     return table[-1][1]["vt"], table[-1][1]["kp"]
 
 
+# Square law, lambda = 0, no body effect:
+#     M3 saturated:  I = (b3/2) (VIN - VS - VT3)^2                       b3 = KP3 W3/L3
+#     M4 in triode:  I = b4 ((VC - VT4) VS - VS^2/2)    for VS < VC - VT4,  b4 = KP4 W4/L4
+#     M4 saturated:  I = (b4/2) (VC - VT4)^2             (it then takes the whole current)
 class Stack:
     """One corner's starving stack: M3 (W3, L3) over M4 (W4, L4), sizes in um."""
 
@@ -129,8 +103,19 @@ def enob(sndr):
     return (sndr - 1.76) / 6.02
 
 
+# Delay d = Q / I with Q = C_X (VDD - VM); the differential delay keeps odd orders only:
+#     dt(vd) = d(VREF - vd/2) - d(VREF + vd/2),  G = Q gm / I^2 = d0 (gm/I)
+# tau follows 1/I(VRG) of the stack replica, so the code gain goes as gm(VREF) I(VRG) / I(VREF)^2.
 def vtc_figures(stack, vc, vref, vrg, vdd):
-    """Figures of one corner at one bias: see the module text. Q is taken as VDD (C and VM/VDD fixed)."""
+    """Figures of one corner at one bias. Q is taken as VDD (C and VM/VDD fixed).
+
+    enob         ENOB of dt for a full-scale (+-80 mV) sine, from an FFT of 64 coherent samples
+    gm_over_i    gm/I of the stack at VIN = VREF (1/V)
+    offset_gain  (dI/dVC)/(dI/dVIN) at VREF: how M4's VT mismatch reaches the input
+    sat_margin   VIN at which M4 saturates, minus the top of the wide window per side (V)
+    i_vref, gain_q, code_gain_abs, d0_abs: current at VREF, G per unit Q, and the two figures that
+    point() makes relative to the typical corner
+    """
     q = vdd
     i0 = stack.current(vref, vc)
     if i0 <= 0:
@@ -155,6 +140,7 @@ def vtc_figures(stack, vc, vref, vrg, vdd):
     }
 
 
+# VC = VT4 + sqrt(2 IBIAS / (KP4 Wr/L4)): the diode-connected replica of M4 fed by IBIAS
 def vconst(kit_corner, ibias, wr, l4):
     vt4, kp4 = vt_kp(kit_corner, l4)
     return vt4 + math.sqrt(2 * ibias / (kp4 * wr * 1e-6 / (l4 * 1e-6)))

@@ -1,16 +1,6 @@
 #!/usr/bin/env python3
 """Five-corner Level-1 scan of the VTC bias point, and its PSP confirmation plot.
 
-For each width ratio W4/W3 in RATIOS and each bench current IBIAS in the scan range, the Level-1
-model (model/level1.py) gives at every corner: VTC ENOB, code gain relative to typical, gm/I, the
-Vconst pair's offset gain, the distance from the cliff (M4 saturating inside the wide window) and
-the mid-scale delay relative to typical. The table goes to build/model/scan.csv.
-
-The design point (DESIGN below) must match cells/vtc.sp. `--runs DIR` reads the PSP sweeps of the VTC
-(benches/blocks/vtc_sweep.sp, one folder sweep_w<size>.<corner> a run) and sets the dynamic Level-1
-(model/dynamic.py) beside each; `--plot` draws VTC ENOB and code gain against VCONST, Level-1 beside
-PSP, and d0 against IBIAS per corner with the largest d0 that the timing allows.
-
 Usage: scan.py [--csv FILE] [--runs DIR] [--psp-csv FILE] [--plot] [--png FILE] [--corners-png FILE]
 """
 import argparse

@@ -1,12 +1,4 @@
-// Thermometer-to-binary encoder of the 4-bit windowed time-based error ADC.
-//
-// Stage 1 registers the fifteen arbiter outputs t[14:0] (t[k-1] is arbiter k, 1 when the P edge led)
-// on the rising edge of clk; the arbiters' sense-amplifier latches hold them from about 0.9 ns after
-// CLK falls until the next sampling edge, so this is the only place the analog timing meets the logic.
-// Stage 2 corrects single bubbles with a 3-input majority over each tap and its two neighbours
-// (the ends take 1 below tap 1 and 0 above tap 15, the values an ideal thermometer has there), counts
-// the ones and registers the count into d. Latency from the clk edge that samples t to d: 2 cycles.
-// Reset is synchronous and active low; it clears both registers.
+// encoder: thermometer to binary
 module encoder (
     input  logic        clk,
     input  logic        rst_n,
@@ -14,15 +6,19 @@ module encoder (
     output logic [3:0]  d
 );
     logic [14:0] t_q;      // stage 1: raw thermometer, sampled once
+    logic        running;  // t_q holds a thermometer sampled out of reset
     logic [14:0] t_fix;    // bubble-corrected thermometer
     logic [3:0]  ones;     // number of ones in t_fix
 
+    // stage 1: register t
+    // t_q has no reset: a reset gate ahead of it would take 0.13 ns of the 0.30 ns that the
+    // arbiters leave before the clock edge at slow. d stays 0 until t_q has been sampled out of reset.
     always_ff @(posedge clk) begin
-        if (!rst_n) t_q <= '0;
-        else        t_q <= t;
+        t_q     <= t;
+        running <= rst_n;
     end
 
-    // Majority of (below, self, above); below tap 1 is taken as 1, above tap 15 as 0.
+    // bubble correction: majority of (below, self, above); 1 below tap 1, 0 above tap 15
     always_comb begin
         for (int k = 0; k < 15; k++) begin
             logic lo, hi;
@@ -32,13 +28,15 @@ module encoder (
         end
     end
 
+    // ones count
     always_comb begin
         ones = '0;
         for (int k = 0; k < 15; k++) ones = ones + {3'b000, t_fix[k]};
     end
 
+    // stage 2: register the count
     always_ff @(posedge clk) begin
-        if (!rst_n) d <= '0;
-        else        d <= ones;
+        if (!rst_n || !running) d <= '0;
+        else                    d <= ones;
     end
 endmodule

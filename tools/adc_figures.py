@@ -1,26 +1,7 @@
 #!/usr/bin/env python3
-"""Figures of the converter benches, from the records that their decks write in the run folder.
+"""Figures of the converter benches, from the records that their decks write.
 
-Each deck writes plain text records (lines starting with '#' are comments, except '# expect N',
-which states how many records must be there). Every record is checked; a missing file, a short or
-garbled record, or a missing count makes this script exit non-zero.
-
-  convert  samples.txt      narrow vd_V code        -> code_error_max (codes)
-  codes    samples.txt      vd_V code               -> missing_codes, order_errors, unknown_codes
-  ramp     the same, and
-           transitions.txt  k vd_V                  -> dnl_peak_lsb, gain_codes_per_v, lsb_mv
-  gain     transitions.txt  narrow k vd_V           -> ratio, gain_wide, gain_narrow (codes per volt),
-                                                       code_gain_wide, code_gain_narrow (of ideal)
-  offset   transitions.txt  k vd_V (k = 8)          -> midscale_mv
-  memory   splits.txt       prev_V vd_V split_s     -> shift_lsb, split_gain_ps_per_mv,
-                                                       transition_after_pos_mv, transition_after_neg_mv
-  fast     samples.txt      narrow vd_V code        -> code_errors (conversions whose code is wrong)
-
-Conventions: code 8 starts at vd = 0; code c spans [(c - 8), (c - 7)) LSB; LSB 10 mV wide, 5 mV
-narrow; a code of -1 means the encoder output had an unknown bit, and is wrong whatever the input.
-Transition k (1..15) is the input at which the code steps from k - 1 to k.
-
-Usage: adc_figures.py KIND [--dir DIR]   (DIR defaults to $SIGNOFF_DIR, else the current folder)
+Usage: adc_figures.py KIND [--dir DIR]
 """
 import argparse
 import math

@@ -1,17 +1,7 @@
 #!/usr/bin/env python3
-"""Run one block characterisation deck (benches/blocks/*.sp) at one corner with plain ngspice.
-
-The deck is written like the converter's benches: it uses {vdd} and {vref} and `.include`s the cells
-it needs. This script puts the kit's model sections of the corner, its temperature and those two
-parameters in front of it, copies the kit's .spiceinit (the OSDI models) into the run folder and runs
-ngspice there (one thread: the deck sets num_threads). It is for characterisation runs (make
-targets); the sign-off itself runs the converter's benches through `signoff`.
+"""Run one block characterisation deck at one corner with plain ngspice.
 
 Usage: blocksim.py CORNER DECK [--out DIR] [--param NAME=VALUE ...] [--corners FILE]
-A --param line goes after the deck's own lines, and the last definition of a parameter wins.
---corners reads the corner from another file's [[corner]] table (the crossed corners) in place of
-the locked limits.
-Exits non-zero if ngspice fails or reports an error.
 """
 import argparse
 import os

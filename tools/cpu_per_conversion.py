@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""CPU seconds per conversion of the whole converter on one thread (the figure C of the plan).
-
-Runs benches/blocks/cpu_cycles.sp (ten conversions, 41 ns) at typical through tools/blocksim.py and
-divides the CPU time (user + system) of that child process by the number of conversions. CPU time
-depends on the machine; it is a record for planning the bench counts, not a gate.
+"""CPU seconds per conversion of the whole converter on one thread.
 
 Usage: cpu_per_conversion.py [--corner typical]
 """

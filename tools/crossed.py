@@ -1,10 +1,6 @@
 #!/usr/bin/env python3
 """Crossed corners: each block's shortest bench at the corners of benches/crossed.toml.
 
-Block decks run through tools/blocksim.py, the converter's benches (vtc_inl, convert) through
-`signoff sim` on benches/crossed.toml, each in its own folder under build/crossed/, a few at a time
-(one thread each). Prints each run's figures and ends non-zero if any run failed.
-
 Usage: crossed.py [-j JOBS] [--corner NAME ...] [--bench NAME ...]
 """
 import argparse

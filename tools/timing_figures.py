@@ -1,26 +1,7 @@
 #!/usr/bin/env python3
 """Clock margins of the whole converter, from the record that benches/timing.sp writes.
 
-timing.txt holds one row a conversion (lines starting with '#' are comments, except '# expect N'):
-
-  k vd_mv split15_ps tclk tclks tclkv tp1 tn1 tp15 tn15 tf1 t15 t15_settle t1 t1_settle rest1 rest15 tie
-
-Times are in ns, -1 where the event did not happen; split15 = t(N15) - t(P15); tf1 is the first fall
-of a tap of arbiter 1 (the earliest loss of a decision); t15 and t1 are the
-bits at the next CLK rise as fractions of VDD; rest1 and rest15 are the last times arbiters 1 and 15
-(taps and latch) came to rest before the conversion's first tap edge; tie is 1 for the conversions
-aimed at a split near zero. Figures (ps):
-
-  tie_margin_ps     CLKS rise minus the later tap at arbiter 15, smallest over the tie conversions
-  rest_margin_ps    first tap edge minus the time the arbiter came to rest, smallest over arbiters
-                    1 and 15 and all conversions after the first
-  settle_margin_ps  next CLK rise minus the last time T15 or T1 entered its final band, smallest over
-                    conversions whose split at that arbiter is at least 1 ps
-  hold_margin_ps    first fall of a tap of arbiter 1 minus the CLKS rise, smallest over conversions
-  decision_errors   conversions with a split of at least 1 ps whose bit disagrees with the split
-and, for the record, the worst conversion of each margin and the delays from the CLK rise.
-
-Usage: timing_figures.py [--dir DIR]   (DIR defaults to $SIGNOFF_DIR, else the current folder)
+Usage: timing_figures.py [--dir DIR]
 """
 import argparse
 import os

@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""Delay INL of the VTC from the per-point file of benches/vtc_inl.sp.
-
-Reads $SIGNOFF_DIR/vtc_dt.txt (or the path given as the first argument): one line per input
-point, "vd_mV dt_ps", with dt = t(OUTN rise) - t(OUTP rise); lines starting with # are comments. The end-point line runs through
-the first and the last point; inl_pct is the largest |dt - line| in % of the delay span
-|dt_last - dt_first|. Also prints the end-point gain and the count of non-monotonic steps
-(a step whose dt does not move the way the span does).
-
-Exits non-zero when the file is missing, holds a line that is not two numbers, has fewer
-than three points, inputs that are not strictly increasing, or a zero span.
-"""
+"""Delay INL of the VTC from the per-point file of benches/vtc_inl.sp."""
 import math
 import os
 import sys

@@ -1,12 +1,4 @@
-arb_offset: input-referred time offset of 15 arbiters by bisection inside one transient
-* Each arbiter has its own two taps: sg13_lv inverters loaded by the arbiter, the next delay cell's
-* input devices and wire (bench devices carry no mismatch: mm_ok=0). The sources are
-* 50 ps ramps: A rises at 1.7 + 4n ns (50 %), B rises s ps earlier, s set each cycle through the DC
-* source VCBk. s = t_A - t_B follows a bisection: T = 1 (A won) -> s grows by the step, T = 0 -> s
-* shrinks; the step starts at 4 ps and halves each cycle (8 steps). The offset is the split at which
-* T flips; positive means a tie reads 1. CLKS from the clkgen; T is read 60 ps before the next CLK rise
-* (the encoder's register time); the taps fall 3.95 ns into each cycle. Run with mismatch samples,
-* the spread of offset_ps_k over k and samples is the arbiter's offset sigma.
+arb_offset: time offset of 15 arbiters by bisection
 .include ../../cells/clkgen.sp
 .include ../../cells/arbiter.sp
 .include ../../cells/vtc.sp
@@ -16,8 +8,7 @@ VDD  vdd  0 {vdd}
 VDDC vddc 0 {vdd}
 VCLK clksrc 0 pulse(0 {vdd} 0.475n 50p 50p 1.95n 4n)
 RCLK clksrc clk 50
-* the VTC (inputs at VREF, IBIAS 20 uA) makes VDB for the clkgen's hold timer and loads CLKV; a
-* delay cell on each output
+* VTC at VREF: VDB for the hold timer and the load of CLKV, a delay cell on each output
 VREF vref 0 {vref}
 RINP vref vinp 100
 RINN vref vinn 100
@@ -30,8 +21,7 @@ Cw_outp outp 0 1f ; estimated wire load
 Cw_outn outn 0 1f ; estimated wire load
 Cw_vdb  vdb  0 20f ; estimated wire load
 Cw_clkv clkv 0 10f ; estimated wire load
-* last taps for the clkgen: one tap-like buffer rising 2.9 ns after each CLK rise (CLKS follows
-* it by the clkgen's setup delay) and falling 1.5 ns later
+* last taps: one tap-like buffer, rising 2.9 ns after each CLK rise and falling 1.5 ns later
 VLT  ltsrc 0 pulse(0 {vdd} 3.375n 50p 50p 1.5n 4n)
 XLT1 ltm ltsrc vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok=0
 XLT2 ltm ltsrc 0 0 sg13_lv_nmos w=0.5u l=0.13u mm_ok=0
@@ -40,8 +30,7 @@ XLT4 lt ltm 0 0 sg13_lv_nmos w=0.75u l=0.13u mm_ok=0
 XCG clk vdb lt lt clkv clks vddc 0 clkgen
 Cw_clks clks 0 30f ; estimated wire load
 
-* tap: an inverter as the delay cell's output stage (10-90 % rise about 50 ps, as a delay cell's tap),
-* the next delay cell's input devices, and wire
+* tap: an inverter as a delay-cell output, loaded by the next cell's input devices and wire
 .subckt tap IN TAP VDD VSS
 XI1 M IN VDD VDD sg13_lv_pmos w=1u l=0.13u mm_ok=0
 XI2 M IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u mm_ok=0
@@ -52,6 +41,7 @@ XL2 NX TAP VSS VSS sg13_lv_nmos w=1.5u l=0.13u mm_ok=0
 Cw_tap TAP VSS 1f ; estimated wire load
 .ends tap
 
+* arbiters: A rises 1.7 ns into each cycle, B earlier by v(cbk) ps
 BA1 sa1 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p)/50p))*min(1, max(0, (3975p - (time - 4n*floor(time/4n)))/50p))
 VCB1 cb1 0 0
 BB1 sb1 0 V = {vdd}*min(1, max(0, (time - 4n*floor(time/4n) - 1675p + v(cb1)*1p)/50p))*min(1, max(0, (3975p - v(cb1)*1p - (time - 4n*floor(time/4n)))/50p))
@@ -165,8 +155,7 @@ option method=gear reltol=1e-4
 save v(vdd) v(clks) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
 * one stop at a time: 'stop when time > t' is deleted once met, then the next one is set
 stop when time > 8.45n
-* control vectors are named m_* so that none hides a node voltage; meas prints go to /dev/null,
-* the figures are the echo lines
+* meas prints go to /dev/null: the figures are the echo lines
 let m_sp = vector(15)*0
 let m_step = 4
 let m_bad = 0
@@ -177,6 +166,7 @@ let m_vh = m_vsup/2
 * cycle 0 sets the latches; cycles 1.. are bisection steps
 while m_ncyc le 8
   let m_tread = (4.5 + 4*m_ncyc)*1e-9 - 60p
+  * read T of each arbiter and step its split
   if m_ncyc gt 1
     let m_k = 1
     while m_k le 15
@@ -194,13 +184,14 @@ while m_ncyc le 8
     end
     let m_step = m_step/2
   end
-* B of the next cycle: its edges come m_sp ps earlier than A's (control source VCBk, in ps)
+  * set the split of the next cycle (control source VCBk, in ps)
   let m_k = 1
   while m_k le 15
     let m_td = m_sp[m_k-1]
     alter vcb$&m_k dc = $&m_td
     let m_k = m_k + 1
   end
+  * set the next stop
   delete all
   if m_ncyc lt 8
     let m_next = (4.45 + 4*m_ncyc + 4)*1e-9
@@ -209,6 +200,7 @@ while m_ncyc le 8
   let m_ncyc = m_ncyc + 1
   resume
 end
+
 * last read (cycle 9): the split after the final step is the offset estimate (within 4 ps / 2^7)
 let m_k = 1
 let m_tlast = 40.5n - 60p
@@ -227,6 +219,8 @@ while m_k le 15
   echo "offset_ps_$&m_k = $&m_off"
   let m_k = m_k + 1
 end
+
+* report the mean and spread over the 15 arbiters
 let m_omean = mean(m_sp)
 let m_osig = sqrt(mean((m_sp - m_omean)^2))
 echo "offset_mean_ps = $&m_omean"

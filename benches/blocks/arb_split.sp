@@ -1,17 +1,4 @@
-arb_split: 15 arbiters on one clkgen: splits between rising taps, tie, hold, setup, resolve time, power
-* Cycles n = 0..4: CLK rises at 0.5 + 4n ns (50 %); CLKS rises the clkgen's setup delay (0.2 to 0.4 ns)
-* after its last-tap source, which rises at 3.4 + 4n ns.
-* A split is s = t_A - t_B at the sources (the taps repeat it); T = 1 means A won.
-* Arbiters 1-8 (split): s = -|s| in even cycles, +|s| in odd ones; taps rise 1.2 ns after CLK rises
-* and fall 3.95 ns into each cycle (after CLKS at every corner). Read in cycles 1 (+|s|) and 2 (-|s|).
-* Arbiters 9-12 (hold) and 13-15 (setup) are set in cycles 2 and 3 from the CLKS rise and the tap
-* delays measured in cycle 1, so that they hold at every corner: hold h, the leading tap (B in cycle 2,
-* A in cycle 3) leads by 100 ps and falls h ps after CLKS rises, the other 100 ps later; setup d, a 1 ps
-* split (+1 ps in cycle 2, -1 ps in cycle 3) whose later tap rises d ps before CLKS rises, both taps
-* falling 0.3 ns after CLKS (at most 3.95 ns into the cycle).
-* Each tap is an inverter loaded by the arbiter, the next delay cell's input devices and wire (bench
-* devices carry no mismatch: mm_ok=0). T is read at the encoder's register time (the next CLK rise) and
-* must stay at its value from 0.1 ns before that to the next CLKS rise.
+arb_split: 15 arbiters on one clkgen
 .include ../../cells/clkgen.sp
 .include ../../cells/arbiter.sp
 .include ../../cells/vtc.sp
@@ -22,8 +9,7 @@ VDDA vdda 0 {vdd}
 VDDC vddc 0 {vdd}
 VCLK clksrc 0 pulse(0 {vdd} 0.475n 50p 50p 1.95n 4n)
 RCLK clksrc clk 50
-* the VTC (inputs at VREF, IBIAS 20 uA) makes VDB for the clkgen's hold timer and loads CLKV; a
-* delay cell on each output
+* VTC at VREF: VDB for the hold timer and the load of CLKV, a delay cell on each output
 VREF vref 0 {vref}
 RINP vref vinp 100
 RINN vref vinn 100
@@ -36,8 +22,7 @@ Cw_outp outp 0 1f ; estimated wire load
 Cw_outn outn 0 1f ; estimated wire load
 Cw_vdb  vdb  0 20f ; estimated wire load
 Cw_clkv clkv 0 10f ; estimated wire load
-* last taps for the clkgen: one tap-like buffer rising 2.9 ns after each CLK rise (CLKS follows
-* it by the clkgen's setup delay) and falling 1.5 ns later
+* last taps: one tap-like buffer, rising 2.9 ns after each CLK rise and falling 1.5 ns later
 VLT  ltsrc 0 pulse(0 {vdd} 3.375n 50p 50p 1.5n 4n)
 XLT1 ltm ltsrc vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok=0
 XLT2 ltm ltsrc 0 0 sg13_lv_nmos w=0.5u l=0.13u mm_ok=0
@@ -46,8 +31,7 @@ XLT4 lt ltm 0 0 sg13_lv_nmos w=0.75u l=0.13u mm_ok=0
 XCG clk vdb lt lt clkv clks vddc 0 clkgen
 Cw_clks clks 0 30f ; estimated wire load
 
-* tap: an inverter as the delay cell's output stage (10-90 % rise about 60 ps, as a delay cell's tap),
-* the next delay cell's input devices, and wire
+* tap: an inverter as a delay-cell output, loaded by the next cell's input devices and wire
 .subckt tap IN TAP VDD VSS
 XI1 M IN VDD VDD sg13_lv_pmos w=1u l=0.13u mm_ok=0
 XI2 M IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u mm_ok=0
@@ -217,8 +201,7 @@ Cw_t15 t15 0 3f ; estimated wire load
 set num_threads=1
 option method=gear reltol=1e-4
 save v(vdd) v(clk) v(clks) i(vdda) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(a1) v(a2) v(a3) v(a4) v(a5) v(a6) v(a7) v(a8) v(a9) v(a10) v(a11) v(a12) v(a13) v(a14) v(a15) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11) v(b12) v(b13) v(b14) v(b15) v(sa6) v(sa8) v(sb8) v(xa1.qa) v(xa1.qb) v(xa6.qa) v(xa6.qb)
-* control vectors are named m_* so that none hides a node voltage; meas prints go to /dev/null,
-* the figures are the echo lines
+* meas prints go to /dev/null: the figures are the echo lines
 let m_bad = 0
 * one stop at a time: 'stop when time > t' is deleted once met, then the next one is set
 stop when time > 8.3n
@@ -395,9 +378,7 @@ let m_settle = 0
 let m_split_errors = 0
 let m_lo = -100
 let m_hi = 100
-* T of arbiter k in its two read cycles (m_d1, m_d2); t_errors counts arbiters whose T is not at its value
-* from 0.1 ns before the register time (the next CLK rise) to the next CLKS rise; t_settle_max_ps is the
-* latest last crossing of T after a CLKS rise, over the arbiters whose T toggles every cycle
+* read T of each arbiter in its two read cycles (m_d1, m_d2), check its hold and settling
 let m_d1 = vector(15)
 let m_d2 = vector(15)
 let m_v1 = -1
@@ -1032,7 +1013,7 @@ if m_tr lt 0
 end
 let m_x = (m_cs3 - m_tr)*1e12
 echo "setup_25ps_rise_before_clks_ps = $&m_x"
-* latch resolve time: later tap's 50 %% crossing to |QA - QB| = VDD/2 and 0.8 VDD
+* latch resolve time: later tap's 50 % crossing to |QA - QB| = VDD/2 and 0.8 VDD
 * (arbiter 6: +1 ps in cycle 1, -1 ps in cycle 2; arbiter 1: tie in cycle 2)
 let m_q1 = abs(v(xa6.qa) - v(xa6.qb))
 let m_q0 = abs(v(xa1.qa) - v(xa1.qb))

@@ -28,8 +28,7 @@ Cw_clkv clkv 0 10f ; estimated wire load
 
 XCG clk vdb p15 n15 clkv clks vddc 0 clkgen
 
-* last taps: the taps of the conversion at 4.5 ns stay high until 14 ns, through the conversion at
-* 8.5 ns, as when an input brings tap 15 ahead of the reset of the conversion before (review K1)
+* last taps: those of the conversion at 4.5 ns stay high until 14 ns, through the conversion at 8.5 ns
 VSP sp 0 pwl(0 0 3n 0 3.05n {vdd} 6n {vdd} 6.05n 0 7n 0 7.05n {vdd} 14n {vdd} 14.05n 0 19n 0 19.05n {vdd}
 + 22n {vdd} 22.05n 0 23n 0 23.05n {vdd})
 VSN sn 0 pwl(0 0 3n 0 3.05n {vdd} 6n {vdd} 6.05n 0 7n 0 7.05n {vdd} 14n {vdd} 14.05n 0 19n 0 19.05n {vdd}
@@ -78,7 +77,6 @@ set num_threads=1
 option trtol=1 method=gear reltol=1e-4
 save v(vdd) v(clk) v(clkv) v(clks)
 tran 2p 24n
-* control vectors are named m_* so that none hides a node voltage
 let m_bad = 0
 meas tran m_vsup avg v(vdd) from=0.1n to=0.2n > /dev/null
 let m_vh = m_vsup/2

@@ -1,9 +1,4 @@
-clkgen_t: clock generator with its loads, last taps from sources
-* The VTC loads CLKV (inputs at VREF); 15 arbiters load CLKS, their A inputs rising 1.2 ns after CLK.
-* P15 and N15 come from sources through tap-like inverters: they rise tap_ns after each CLK rise
-* (P15 split_ps earlier) and stay high 3 ns, into the next cycle, as the slow line's last taps do.
-* Figures from the third cycle: CLKV rise delay, the setup that CLKS gives the later last tap,
-* CLKV's fall after CLKS's rise, edges, and the clkgen's own supply power.
+clkgen_t: clock generator with its loads
 .include ../../cells/clkgen.sp
 .include ../../cells/arbiter.sp
 .include ../../cells/vtc.sp
@@ -33,7 +28,8 @@ Cw_clkv clkv 0 10f ; estimated wire load
 
 XCG clk vdb p15 n15 clkv clks vddc 0 clkgen
 
-* last taps: 50 ps source edges into two inverters, as the line's tap buffers
+* last taps: 50 ps source edges into two inverters, as the tap buffers of the line
+* They rise tap_ns after each CLK rise (P15 split_ps earlier) and stay high 3 ns, into the next cycle.
 VSP sp 0 pulse(0 {vdd} {0.5n+tap_ns*1n-25p-split_ps*1p} 50p 50p {3n+split_ps*1p} 4n)
 VSN sn 0 pulse(0 {vdd} {0.5n+tap_ns*1n-25p} 50p 50p 3n 4n)
 XP1P pm sp vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -80,7 +76,6 @@ set num_threads=1
 option trtol=1 method=gear reltol=1e-4
 save v(vdd) v(clk) v(clkv) v(clks) v(p15) v(n15) v(t15) i(vddc)
 tran 2p 14n
-* control vectors are named m_* so that none hides a node voltage
 let m_bad = 0
 meas tran m_vsup avg v(vdd) from=0.1n to=0.2n > /dev/null
 let m_vh = m_vsup/2
@@ -109,6 +104,8 @@ let m_later = m_pr
 if m_nr gt m_later
   let m_later = m_nr
 end
+
+* delays from the CLK rise, setup of the later last tap
 let clkv_rise_delay_ps = (m_vr - m_ckr)*1e12
 let setup_ps = (m_sr - m_later)*1e12
 let clkv_fall_after_clks_ps = (m_vf - m_sr)*1e12

@@ -1,14 +1,11 @@
-vdl_centre: tap-8 split of the line at dt = 0 in both windows, for centring the offset cells
-* One line in each window, driven as in vdl_line, with only arbiter 8 (the tap buffers keep the
-* arbiters' load off the line nodes). The splits are taken on the first rising edge after the
-* operating point, which keeps a run short; on the third cycle (vdl_line) they differ by about
-* 0.3 ps at typical.
+vdl_centre: tap-8 split at dt = 0 in both windows
 .include ../../cells/vdl.sp
 .include ../../cells/arbiter.sp
 
 VDD vdd 0 {vdd}
 VCK ck 0 pulse(0 {vdd} 0.3n 60p 60p 2.5n 4n)
 
+* drive: four inverters, identical on both sides, so dt = 0
 .subckt vdl_centre_drv CK OUT VDD VSS
 XI1P a   CK VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XI1N a   CK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -20,6 +17,7 @@ XI4P OUT c  VDD VDD sg13_lv_pmos w=2u l=0.13u
 XI4N OUT c  VSS VSS sg13_lv_nmos w=1u l=0.13u
 .ends vdl_centre_drv
 
+* bench VDB: 10 uA into the convention diode, then the output network of the VTC
 .subckt vdl_centre_vdb VDB VDD VSS
 IB   VDD vdb0 10u
 RB   vdb0 VSS 10Meg

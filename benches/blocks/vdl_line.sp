@@ -1,22 +1,11 @@
-vdl_line: the whole Vernier delay line at dt = 0 in both windows: tap differences, offset, tau, latency
-*
-* Two vdl instances, one in each window (NARROW = VSS: wide, NARROW = VDD: narrow), each with its
-* own bench VDB (convention: 10 uA into the diode w=1u l=0.3u, 10 Meg in parallel, then the output
-* network of the VTC's VDB, rppd and MOS capacitor). OUTP and OUTN come from identical inverter
-* chains on one clock, ending in an inverter sized as the VTC output inverter (2u/1u), so dt = 0.
-* Every tap pair drives an arbiter (A = Pk, B = Nk; CLKS held low, so the sense amplifiers stay in
-* precharge and only the latches switch). Times are taken at VDD/2 on the third cycle.
-* Figures per window W: W_dtK = t(N_K) - t(P_K) (should be (8-K)*tau), W_offset = W_dt1,
-* W_tau = (W_dt1 - W_dt15)/14, W_step_err = largest |W_dtK - W_dt(K+1) - W_tau|, W_zero = W_dt8,
-* W_latency_p/n = t(P15/N15) - t(OUTP/OUTN) on the rising edge, W_reset_p/n the same on the
-* falling edge, W_low_p/n = width of the low phase at P15/N15 (input low for 1.5 ns), W_power =
-* supply power of the vdl (its own source) over the second cycle, 4 ns period (250 MS/s).
+vdl_line: Vernier line at dt = 0 in both windows
 .include ../../cells/vdl.sp
 .include ../../cells/arbiter.sp
 
 VDD vdd 0 {vdd}
 VCK ck 0 pulse(0 {vdd} 0.3n 60p 60p 2.5n 4n)
 
+* drive: four inverters, identical on both sides, so dt = 0
 .subckt vdl_line_drv CK OUT VDD VSS
 XI1P a   CK VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XI1N a   CK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -28,6 +17,7 @@ XI4P OUT c  VDD VDD sg13_lv_pmos w=2u l=0.13u
 XI4N OUT c  VSS VSS sg13_lv_nmos w=1u l=0.13u
 .ends vdl_line_drv
 
+* bench VDB: 10 uA into the convention diode, then the output network of the VTC
 .subckt vdl_line_vdb VDB VDD VSS
 IB   VDD vdb0 10u
 RB   vdb0 VSS 10Meg
@@ -36,7 +26,7 @@ XRDB vdb0 VDB VSS rppd w=0.5u l=40u
 XCDB VSS VDB VSS VSS sg13_lv_nmos w=20u l=2.5u ng=4
 .ends vdl_line_vdb
 
-* ---- wide window
+* wide window
 XVw vdbw vdd 0 vdl_line_vdb
 XDPw ck wop vdd 0 vdl_line_drv
 XDNw ck won vdd 0 vdl_line_drv
@@ -59,7 +49,7 @@ XAw12 wp12 wn12 0 wt12 vdd 0 arbiter
 XAw13 wp13 wn13 0 wt13 vdd 0 arbiter
 XAw14 wp14 wn14 0 wt14 vdd 0 arbiter
 XAw15 wp15 wn15 0 wt15 vdd 0 arbiter
-* ---- narrow window
+* narrow window
 XVn vdbn vdd 0 vdl_line_vdb
 XDPn ck nop vdd 0 vdl_line_drv
 XDNn ck non vdd 0 vdl_line_drv
@@ -92,6 +82,8 @@ option method=gear reltol=1e-4 trtol=1 rshunt=1e10
 save i(VLw) i(VLn) v(vdd) v(wop) v(won) v(wp1) v(wn1) v(wp2) v(wn2) v(wp3) v(wn3) v(wp4) v(wn4) v(wp5) v(wn5) v(wp6) v(wn6) v(wp7) v(wn7) v(wp8) v(wn8) v(wp9) v(wn9) v(wp10) v(wn10) v(wp11) v(wn11) v(wp12) v(wn12) v(wp13) v(wn13) v(wp14) v(wn14) v(wp15) v(wn15) v(nop) v(non) v(np1) v(nn1) v(np2) v(nn2) v(np3) v(nn3) v(np4) v(nn4) v(np5) v(nn5) v(np6) v(nn6) v(np7) v(nn7) v(np8) v(nn8) v(np9) v(nn9) v(np10) v(nn10) v(np11) v(nn11) v(np12) v(nn12) v(np13) v(nn13) v(np14) v(nn14) v(np15) v(nn15)
 tran 2p 11.2n
 let hv = v(vdd)[0]/2
+
+* wide window on the third cycle: tap splits, latency, reset, low phase, power
 meas tran wide_dt1 trig v(wp1) val=$&hv rise=3 targ v(wn1) val=$&hv rise=3
 meas tran wide_dt2 trig v(wp2) val=$&hv rise=3 targ v(wn2) val=$&hv rise=3
 meas tran wide_dt3 trig v(wp3) val=$&hv rise=3 targ v(wn3) val=$&hv rise=3
@@ -164,6 +156,8 @@ echo "wide_reset_n = $&wide_reset_n"
 echo "wide_low_p = $&wide_low_p"
 echo "wide_low_n = $&wide_low_n"
 echo "wide_power = $&wide_power"
+
+* narrow window, the same
 meas tran narrow_dt1 trig v(np1) val=$&hv rise=3 targ v(nn1) val=$&hv rise=3
 meas tran narrow_dt2 trig v(np2) val=$&hv rise=3 targ v(nn2) val=$&hv rise=3
 meas tran narrow_dt3 trig v(np3) val=$&hv rise=3 targ v(nn3) val=$&hv rise=3
@@ -236,6 +230,8 @@ echo "narrow_reset_n = $&narrow_reset_n"
 echo "narrow_low_p = $&narrow_low_p"
 echo "narrow_low_n = $&narrow_low_n"
 echo "narrow_power = $&narrow_power"
+
+* ratio of the two steps
 let tau_ratio = wide_tau / narrow_tau
 echo "tau_ratio = $&tau_ratio"
 .endc

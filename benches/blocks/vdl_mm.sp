@@ -1,15 +1,11 @@
-vdl_mm: tap splits of the wide line at dt = 0, one mismatch sample per run
-* Bench devices carry no mismatch (mm_ok=0), so the spread of dt1, dt8 and dt15 over samples is
-* the line's own, tap buffers included: dt1 holds the offset cells, dt8 adds seven step-cell pairs.
-* Only arbiter 8 is present; the tap buffers keep the arbiters' load off the line nodes.
-* The splits are taken on the first rising edge after the operating point, which keeps a sample
-* short; on the third cycle (vdl_line) the split differs by about 0.3 ps.
+vdl_mm: tap splits of the wide line, one mismatch sample
 .include ../../cells/vdl.sp
 .include ../../cells/arbiter.sp
 
 VDD vdd 0 {vdd}
 VCK ck 0 pulse(0 {vdd} 0.3n 60p 60p 2.5n 4n)
 
+* drive: four inverters without mismatch (mm_ok=0), identical on both sides
 .subckt vdl_mm_drv CK OUT VDD VSS
 XI1P a   CK VDD VDD sg13_lv_pmos w=0.6u l=0.13u mm_ok=0
 XI1N a   CK VSS VSS sg13_lv_nmos w=0.3u l=0.13u mm_ok=0

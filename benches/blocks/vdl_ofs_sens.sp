@@ -1,14 +1,11 @@
-vdl_ofs_sens: sensitivity of the tap-1 split to each device of the offset cells and tap-1 buffers
-* The offset cells of the wide line with the first step cells, tap buffers 1 and 2 and arbiter 1.
-* One device at a time gets 10 mV more threshold (delvto) or 1 % more mobility (factuo), and the
-* change of dt1 = t(N1) - t(P1) is printed in ps; times the kit's mismatch sigma of that device,
-* it is the device's share of the line's delay sigma at tap 1.
+vdl_ofs_sens: tap-1 split against each device of the offset cells
 .include ../../cells/vdl.sp
 .include ../../cells/arbiter.sp
 
 VDD vdd 0 {vdd}
 VCK ck 0 pulse(0 {vdd} 0.3n 60p 60p 2.5n 4n)
 
+* drive: four inverters, identical on both sides, so dt = 0
 .subckt vdl_sens_drv CK OUT VDD VSS
 XI1P a   CK VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XI1N a   CK VSS VSS sg13_lv_nmos w=0.3u l=0.13u

@@ -1,15 +1,4 @@
-vdl_tau: one vdl_cell in its three states (0, 1, 2 load units on): delays, tau_wide, tau_narrow
-*
-* Three identical chains from one clock: inverter driver -> two cells (previous stages) -> cell
-* under test -> cell (next stage) -> cell. As in cells/vdl.sp, every line node carries 0.5 fF of
-* estimated wire load and a tap buffer (vdl_tap) that drives an arbiter input (A; B and CLKS held
-* low) and 1 fF of estimated wire load. The cells of a chain have EN1/EN2 = VSS/VSS (fast),
-* VDD/VSS (one unit) or VDD/VDD (two units): the previous and next stages are in the same state
-* as the cell under test, as in the line, so each delay is the per-stage delay of a chain of such
-* cells (a slow cell's slower output edge also slows the next slow cell). VDB is the bench VDB of
-* the convention (10 uA into the diode w=1u l=0.3u, 10 Meg in parallel), with the output network
-* of the VTC's VDB (rppd and MOS capacitor). Delays are taken at VDD/2 on the third cycle.
-* Each cell under test has its own supply source, for its energy per cycle (cell only).
+vdl_tau: one vdl_cell in its three states
 .include ../../cells/vdl.sp
 .include ../../cells/arbiter.sp
 
@@ -28,6 +17,7 @@ XCDB 0 vdb 0 0 sg13_lv_nmos w=20u l=2.5u ng=4
 * clock: 4 ns period, high 2.5 ns (the VTC outputs are high for about that long)
 VCK ck 0 pulse(0 {vdd} 0.3n 60p 60p 2.5n 4n)
 
+* chain: driver, two cells, cell under test on its own supply, two cells
 .subckt vdl_tau_chain CK EN1 EN2 TAP VDB VDDD VDD VSS
 XI1P a   CK VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XI1N a   CK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -71,6 +61,8 @@ option method=gear reltol=1e-4 trtol=1
 save v(vdd) v(vdb) v(x0.t0) v(x1.t0) v(x2.t0) v(o0) v(o1) v(o2) i(VD0) i(VD1) i(VD2)
 tran 2p 12.4n
 let hv = v(vdd)[0]/2
+
+* measure delays, reset delays and energy on the third cycle
 meas tran d_fast trig v(x0.t0) val=$&hv rise=3 targ v(o0) val=$&hv rise=3
 meas tran d_one  trig v(x1.t0) val=$&hv rise=3 targ v(o1) val=$&hv rise=3
 meas tran d_slow trig v(x2.t0) val=$&hv rise=3 targ v(o2) val=$&hv rise=3
@@ -80,6 +72,8 @@ meas tran r_slow trig v(x2.t0) val=$&hv fall=3 targ v(o2) val=$&hv fall=3
 meas tran q_fast integ i(VD0) from=8.3n to=12.3n
 meas tran q_slow integ i(VD2) from=8.3n to=12.3n
 meas tran vdb_v avg v(vdb) from=8.3n to=12.3n
+
+* report the steps and energies
 let tau_wide = d_slow - d_fast
 let tau_narrow = d_one - d_fast
 let ratio = tau_wide / tau_narrow

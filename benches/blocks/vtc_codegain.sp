@@ -1,21 +1,10 @@
-vtc_codegain: VTC gain, tau from the VTC's own VDB, and their code gain
-*
-* The VTC as in vtc_inl (CLKV from two inverters, inputs behind 1 kohm, each output loaded by two
-* vdl_cells) makes VDB for three chains of real vdl_cells in the three states (fast, one unit, two
-* units), each line node carrying a tap buffer, an arbiter input and estimated wire, as in
-* vdl_tau. tau_wide and tau_narrow are the extra delay of one slow cell on the third chain cycle.
-* The VTC converts 0, -60, +60, -30, +30 mV: G_wide from the +-60 mV cycles, G_narrow from +-30 mV.
-* Code gain = G * LSB / tau (LSB 10 and 5 mV), ideal 1.
-*
-* Cases: the corner as given, then VDD x0.9 and x1.1 and VREF +-20 mV (datasheet points; at
-* typical these are 1.08 and 1.32 V). ncase limits the count (blocksim --param ncase=1).
-* The proxy reads lower than the converter's gain bench: 1.015 against 1.045 at typical and 0.80
-* against 0.90 at slow (wide, same circuit, schematic).
+vtc_codegain: VTC gain over tau from its own VDB
 
 .include ../../cells/vtc.sp
 .include ../../cells/vdl.sp
 .include ../../cells/arbiter.sp
 
+* cases: the corner, VDD x0.9 and x1.1, VREF +20 and -20 mV; ncase limits the count
 .param ksup=1 dcm=0 ncase=5
 .param vsup={vdd*ksup} vcm={vref+dcm}
 .param ibias=20u

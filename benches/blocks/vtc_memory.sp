@@ -1,12 +1,4 @@
-vtc_memory: VTC memory of the previous sample at vd = 0
-*
-* CLKV from a pulse source through two sg13_lv inverters, high 2.8 ns of 4 ns and rising 0.1 ns
-* after the CLK rise it stands for, as clkgen makes it. VINP/VINN = VREF +- vd/2 behind 1 kohm
-* with 50 ps edges, each sample set 0.8 ns before its CLK rise. Each output drives a vdl_cell and a
-* second one; VDB carries the line's starving gates as in vtc_inl.
-*
-* Cycles: +120, +120, 0 (dt_pos), -120, -120, 0 (dt_neg), +40, 0, -40 (mV); the gain comes from the
-* +40 and -40 cycles. dt = t(OUTN rise) - t(OUTP rise) at VDD/2.
+vtc_memory: VTC memory of the previous sample
 
 .include ../../cells/vtc.sp
 .include ../../cells/vdl_cell.sp
@@ -31,7 +23,7 @@ RREF  srefv vref 100
 IIB   vdd ibias {ibias}
 RIB   vdd ibias 10Meg
 
-* inputs, stepped at 4k - 0.43 ns
+* inputs: +120, +120, 0, -120, -120, 0, +40, 0, -40 mV, stepped at 4k - 0.43 ns
 VSINP sinp 0 PWL(0 {vref+0.060}
 + 7.57n {vref+0.060} 7.62n {vref}
 + 11.57n {vref} 11.62n {vref-0.060}
@@ -58,7 +50,7 @@ XLP1 outp lp1 0 0 vdb vddb 0 vdl_cell
 XLP2 lp1  lp2 0 0 vdb vddb 0 vdl_cell
 XLN1 outn ln1 0 0 vdb vddb 0 vdl_cell
 XLN2 ln1  ln2 0 0 vdb vddb 0 vdl_cell
-* 26 starving gates of the rest of the line and clkgen, an estimate
+* VDB load: an estimate of the starving gates of the line and clkgen that this bench leaves out
 XVDBL 0 vdb 0 0 sg13_lv_nmos w=780u l=0.3u ng=78
 Cw_vdb vdb 0 20f        ; estimated wire load: VDB along the line and to clkgen, ~100 um
 

@@ -1,17 +1,10 @@
-vtc_stack: DC characterisation of the VTC's starving stack against IBIAS (typical design aid)
-* The vtc block with CLKV held at VDD (clock devices on, precharge off) and node X of half P
-* held at 0.8 V (mid-ramp) by a source on the inner net, so that the source's current is the
-* stack current. For each IBIAS: VCONST, the stack current at VINP = VREF, gm/I of the stack
-* there (dI/dVIN / I), the chord gm/I over VREF +- 40 mV, the offset gain of the Vconst device
-* (dI/dVCONST over dI/dVIN, from a 2 % step of IBIAS), and the VDB probe current (the
-* convention's w=1u l=0.3u device at VDD/2). Table to vtc_stack.txt in the run folder.
-* These are DC figures: the VTC's ramp is too short for node S to reach its DC level, so the
-* transient gain (benches/blocks/vtc_sweep.sp) moves far less with IBIAS than gm/I here.
+vtc_stack: DC stack of the VTC against IBIAS
 
 .include ../../cells/vtc.sp
 
 .param ibias=20u
 
+* CLKV held high, X of half P held at 0.8 V: the current of VX is the stack current
 VDD  vdd 0 {vdd}
 VCK  clkv 0 {vdd}
 VSREF vref 0 {vref}
@@ -21,6 +14,7 @@ IIB  vdd ibias {ibias}
 RIB  vdd ibias 10Meg
 XDUT clkv vinp vinn vref ibias vconst vdb outp outn vdd 0 vtc
 VX   xdut.xp 0 0.8
+* VDB probe: the convention's diode device at VDD/2
 VPRB prb 0 {vdd/2}
 XPRB prb vdb 0 0 sg13_lv_nmos w=1u l=0.3u
 
@@ -29,6 +23,7 @@ set num_threads=1
 let vr = 0.7
 echo "ibias_uA vconst_V istack_uA gm_over_i_per_V chord_gm_over_i_per_V offset_gain vdb_probe_uA" > vtc_stack.txt
 foreach ib 4u 5u 6u 8u 10u 12u 15u 20u 30u 35u 40u 60u
+  * sweep VINP at this bench current
   alter iib dc = $ib
   dc vinp 0.6 0.8 0.005
   let ist = -i(vx)
@@ -53,6 +48,7 @@ foreach ib 4u 5u 6u 8u 10u 12u 15u 20u 30u 35u 40u 60u
   set s_g0 = "$&g0"
   set s_chord = "$&chord"
   set s_ipu = "$&ipu"
+  * step IBIAS by 2 % for the offset gain of the Vconst device
   alter iib dc = $&ib2
   dc vinp 0.6 0.8 0.005
   let ist2 = -i(vx)

@@ -25,8 +25,8 @@ IIB   vdd ibias {ibias}
 RIB   vdd ibias 10Meg
 
 * inputs: vd = 80 mV sin(2 pi 3 n / 32) behind 1 kohm, changed 2.0 ns after each CLKV rise
-* Two warm-up cycles at vd_30 and vd_31 make the record periodic, so that a memory of the
-* previous sample is a phase shift, not an error.
+* Two warm-up cycles at vd_30 and vd_31 make the record periodic: a memory of the previous sample is
+* then a phase shift, not an error.
 VSINP sinp 0 PWL(0 {vref-0.03696}
 + 2.50n {vref-0.03696} 2.55n {vref-0.02222}
 + 6.50n {vref-0.02222} 6.55n {vref+0.00000}
@@ -102,15 +102,13 @@ RINN sinn vinn 1k
 XDUT clkv vinp vinn vref ibias vconst vdb outp outn vdd 0 vtc w4u={w4u} l4={l4}
 
 * loads: two vdl_cells on each output (offset-cell position, switches off)
-
 Cw_outp outp 0 1f       ; estimated wire load: VTC output to the first delay cell, ~5 um
 Cw_outn outn 0 1f       ; estimated wire load: VTC output to the first delay cell, ~5 um
 XLP1 outp lp1 0 0 vdb vddb 0 vdl_cell
 XLP2 lp1  lp2 0 0 vdb vddb 0 vdl_cell
 XLN1 outn ln1 0 0 vdb vddb 0 vdl_cell
 XLN2 ln1  ln2 0 0 vdb vddb 0 vdl_cell
-* VDB consumers not in this bench (the other 26 cells of the line and clkgen's stages):
-* 26 starving gates of w=30u l=0.3u (cells/vdl_cell.sp), an estimate
+* VDB load: an estimate of the starving gates of the line and clkgen that this bench leaves out
 XVDBL 0 vdb 0 0 sg13_lv_nmos w=780u l=0.3u ng=78
 Cw_vdb vdb 0 20f        ; estimated wire load: VDB along the line and to clkgen, ~100 um
 

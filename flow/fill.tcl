@@ -1,0 +1,4 @@
+# fill before detailed routing
+# Place the fill cells before detailed routing, so that the router and its DRC report see them.
+filler_placement $::env(FILL_CELLS)
+check_placement

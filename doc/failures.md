@@ -568,3 +568,55 @@ Code gain (wide) at VDD 1.08 / 1.2 / 1.32 V, with G and tau at 1.08 V against 1.
 - **The hot corners moved about half as much as tau ~ I(VDB)^-0.5 predicts** (fast_hot +7 %
   against +11 %): at ff tau depends weakly on VDB (14.9 ps at fast and fast_hot with VDB at 0.449
   and 0.376 V, vtc_codegain).
+
+## Operating point of ramp_narrow at typical (clean-clone CI run of ecabef7)
+
+- **CI failed: ramp_narrow at typical found no operating point.** With the ramps back over 1.5
+  times the window, the run starts at vd = -60 mV (it was -50 mV with the 1.25 times ramp that the
+  run of 407843d passed), and gmin stepping, source stepping and the transient operating point all
+  failed, so codes_narrow and order_narrow had no figure at typical. Found by rerunning the ramp
+  benches at the five corners (`signoff sim`, extracted VTC): the other four corners started. The
+  hand run of ramp_wide at typical before that commit had not covered ramp_narrow. Cause: unit
+  nodes behind off switches have no DC path, and 10 Gohm of rshunt leaves the Newton iteration
+  near-singular at some inputs. Fix: rshunt 1 Gohm in ramp_narrow, as in the offset bench; the
+  operating point then converged at typical and the ramp ran (figures in README).
+
+## Encoder through the stock OpenROAD flow (flow/encoder.sh, slow and fast Liberty, 5 % derate)
+
+- **Setup at slow failed by 0.164 ns in the first run.** The flow's buffer_ports put a buf_1
+  (0.094 ns) into each t input. Fix: only the outputs are buffered (BUFFER_PORTS_ARGS = -outputs);
+  the arbiters drive a register input over a short wire. Setup then -0.071 ns.
+- **Setup at slow still failed by 0.071 ns.** The synchronous reset of the stage-1 register put an
+  AND gate (0.128 ns) ahead of a register whose setup is 0.193 ns at slow, inside the 0.30 ns that
+  the arbiters leave. Fix: stage 1 has no reset; a one-bit register follows rst_n and holds d at 0
+  until t has been sampled out of reset, so the outputs are the same cycle for cycle. Setup
+  +0.068 ns, hold +0.110 ns, no routing violation (encoder_flow, by hand).
+
+## Real-number model (model/tadc_model.sv, tools/model_params.py, benches/model/line_taps.sp; model with the extracted VTC)
+
+- **Code 0 never appeared at slow.** The VTC table ends at ±80 mV and was clamped, while the outer
+  transitions at slow lie near ±80 mV. Fix: the table is extended along its end segments.
+- **The model's code gain read 3.4 % low at typical** (0.36 LSB at transition 1 against ramp_wide).
+  The line's leads move 7 to 13 % more than the VTC table's dt at every corner: the table is taken at
+  VDD/2 on a lighter load, and the VTC's edges change shape with vd. Fix: a line gain per window,
+  measured in the line deck against the table.
+- **The line's bias drifts for many conversions after the operating point.** Tau rose 2.7 % from
+  conversion 2 to 29 at typical and was still rising: conversion kickback lifts the mean of VDB
+  about 2.7 mV above the VDB diode's node, which relaxes through the 21 kohm rppd into several pF of
+  starving gates (about 100 ns), and VCONST falls 1.7 mV over 13 conversions. Not fixed: the
+  parameters represent the first conversions of a run, and every converter bench that starts from
+  the operating point sees its code gain move along the run.
+- **The narrow line settled slowly after NARROW rose mid-run** (tap-1 lead 13 ps off in the first
+  conversion, tau 2.5 % high in the second). Fix: the narrow window runs from its own operating
+  point in the line deck.
+- **ngspice control traps in the line deck:** `>` inside `let` redirects output (use `gt`); `reset`
+  drops the `option` settings (trtol back to 7); `delete all` drops `save`; stops set after an
+  analysis lie in the past unless `reset` runs first. Each was fixed in the deck.
+- **Agreement at slow missed by 0.016 LSB** (agreement bench, model against the whole converter with
+  the extracted VTC, by hand). Transitions 1 to 5 agree within 0.05 LSB; 11 to 15 lie 3.3 to 5.2 mV
+  above the model's, with the worst at transition 14 (0.516 LSB). The model's 7-to-8 transition sits
+  at -0.2 mV and the transistors' at +2.1 mV. First attempt: the line gain, the extended table and a
+  bisection of arbiter 8 over ±31 mV (it was ±4 mV, which a line whose offset moved could not
+  bracket; the planted load-unit fault stopped the bench there). Not yet run down: the drift of the
+  line's bias over a run, and the VTC's loads in the converter (offset cells) against the table's
+  bench (two step cells on each output).
