@@ -214,10 +214,11 @@ Review of the plan for stages 2 and 3
    * - T2
      - The linearity peak's d0 does not fit the timing at slow.
      - major
-     - The bias stays on the plateau side (d0 0.56 ns at typical, vtc_inl); the largest d0 that
-       the timing allows per corner follows from the tie margin of the timing bench. The plot
-       that draws it waits for the PSP sweeps (S8).
-     - signoff/pending (``technique-psp``).
+     - The bias stays on the plateau side; the largest d0 that the timing allows per corner
+       follows from the tie margin of the timing bench, and doc/bias_point.md tables it beside
+       the PSP sweeps (S8). The drawn VTC's d0 is 0.69 ns at typical and 1.03 ns at slow
+       (vtc_inl, extracted), which the settle margins at slow pay for.
+     - doc/bias_point.md; the timing rows; signoff/pending (``tadc:spec:settle_margin``).
    * - T3
      - CI would take about 100 minutes with stages 2 and 3 at today's CPU per conversion.
      - major
@@ -234,8 +235,9 @@ Review of the plan for stages 2 and 3
      - The encoder flow's input delay from one 50 % duty case is 0.2 ns optimistic.
      - minor
      - The settle rows hold T settled 300 ps before the encoder's edge at every corner and duty,
-       so 3.70 ns is the bound for the flow.
-     - ``settle_margin`` rows; the flow itself is not built yet (signoff/pending).
+       so flow/encoder.sdc sets t's input delay at 3.70 ns. The encoder's stage 1 lost its reset
+       gate to meet it at the slow Liberty corner (setup slack +0.068 ns, encoder_flow).
+     - ``encoder_setup`` row; the ``settle_margin`` rows (not met at slow, signoff/pending).
 
 Review of the self-timed clock scheme
 -------------------------------------

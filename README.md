@@ -28,32 +28,33 @@ confirmed on the kit's PSP models.
 
 The converter's benches simulate the drawn VTC's extracted netlist (capacitance only) and the other
 blocks' schematics; the model's benches take their parameters from block simulations of the same
-netlists at the same corner. Each figure names its run: "the CI run" is the clean-clone run of
-`.ci/run` named under CI time below; "by hand" is `signoff sim` on the same tree.
+netlists at the same corner. Each figure names its bench and view; "the CI run" is the clean-clone run of `.ci/run` on commit
+6585d51 (described under CI time below), which reproduced every figure of the runs made by hand
+with `signoff sim` before it.
 
 | row (limit) | figure (bench, view, run) | status |
 |---|---|---|
-| function_typ: code error at typical (0) | 0 codes (convert, extracted, CI run of 407843d; 0 by hand on this tree) | met |
-| function: code error, every corner (at most 1) | 0 at typical and fast, 1 at slow, slow_cold and fast_hot (convert, extracted, CI run of 407843d) | met |
-| codes_wide, order_wide (0) | 0 and 0 at all five corners (ramp_wide, extracted, by hand) | met |
-| dnl_wide (at most 0.6 LSB) | 0.069 (fast), 0.103 (slow), 0.154 (fast_hot), 0.161 (typical), 0.231 (slow_cold) LSB (ramp_wide, extracted, by hand) | met |
-| codes_narrow, order_narrow (0) | 0 and 0 at all five corners (ramp_narrow, extracted, by hand) | met |
-| gain_ratio (2.0 ± 0.15) | 1.987 to 2.060 (gain, extracted, CI run of 407843d) | met |
-| vtc_inl (at most 3 %) | 0.021 (typical) to 0.331 (slow) % (vtc_inl, extracted, by hand in `signoff/vtc.toml`) | met |
-| offset, 30 seeds, 3-sigma (at most 20 mV) | 30 of 30 samples, 3-sigma envelope -15.5 to +15.6 mV (offset, extracted, CI run of 407843d) | met |
-| power (at most 1.5 mW) | 1.142 mW (power, extracted, CI run of 407843d) | met |
-| sndr (at least 21 dB, model) | 23.82 (fast_hot) to 25.47 dB (typical) at four corners, 20.23 dB at slow_cold (model_sndr, model, by hand) | not met at slow_cold (signoff/pending) |
-| agreement (at most 0.5 LSB, slow) | 0.516 LSB at transition 14, 0.05 LSB or less at transitions 1 to 5 (agreement, model against extracted, by hand) | not met (signoff/pending) |
-| encoder_bench, encoder_reset (0) | 0 failures, 0 unknown outputs (encoder_tb, encoder_reset, Icarus, by hand) | met |
-| encoder_route, setup, hold | 0 violations, setup +0.068 ns, hold +0.110 ns (encoder_flow, slow and fast Liberty, by hand) | met |
-| fast_clock (stretch, 500 MS/s) | 15 code errors (convert_fast, extracted, CI run of 407843d) | missed, printed only |
-| memory, project (at most 0.1 LSB) | 0.010 to 0.045 LSB (memory, extracted, CI run of 407843d) | met |
-| code_gain_wide / narrow, project (0.8 to 1.2) | wide 0.871 to 1.317, narrow 0.877 to 1.310 (gain, extracted, CI run of 407843d) | not met at slow_cold (signoff/pending) |
-| code_gain_*_typ, project (0.95 to 1.05) | wide 1.025, narrow 1.041 (gain, extracted, CI run of 407843d) | met |
-| sndr_typ, project (at least 21 dB at typical, model) | 25.47 dB (model_sndr, model, by hand) | met |
-| tie_margin, rest_margin, timing_decisions, project | tie 170.2 ps or more, rest 296.0 ps or more, 0 wrong decisions (timing, extracted, CI run of 407843d) | met |
-| settle_margin, project (at least 300 ps) | 93.0 (slow), 262.9 (slow_cold), 1419.7 ps or more elsewhere (timing, extracted, CI run of 407843d) | not met at slow and slow_cold (signoff/pending) |
-| timing rows with 45 and 55 % duty, 300 ps edges | settle 58.1 to 189.7 ps; at slow with 55 % one conversion is lost (timing, extracted, CI run of 407843d) | not met (signoff/pending) |
+| function_typ: code error at typical (0) | 0 codes (convert, extracted, CI run) | met |
+| function: code error, every corner (at most 1) | 0 at typical and fast, 1 at slow, slow_cold and fast_hot (convert, extracted, CI run) | met |
+| codes_wide, order_wide (0) | 0 and 0 at all five corners (ramp_wide, extracted, CI run) | met |
+| dnl_wide (at most 0.6 LSB) | 0.069 (fast), 0.103 (slow), 0.154 (fast_hot), 0.161 (typical), 0.231 (slow_cold) LSB (ramp_wide, extracted, CI run) | met |
+| codes_narrow, order_narrow (0) | 0 and 0 at all five corners (ramp_narrow, extracted, CI run) | met |
+| gain_ratio (2.0 ± 0.15) | 1.987 to 2.060 (gain, extracted, CI run) | met |
+| vtc_inl (at most 3 %) | 0.021 (typical) to 0.331 (slow) % (vtc_inl, extracted, CI run, also in `signoff/vtc.toml`) | met |
+| offset, 30 seeds, 3-sigma (at most 20 mV) | 30 of 30 samples, 3-sigma envelope -15.5 to +15.6 mV (offset, extracted, CI run) | met |
+| power (at most 1.5 mW) | 1.142 mW (power, extracted, CI run) | met |
+| sndr (at least 21 dB, model) | 23.82 (fast_hot) to 25.47 dB (typical) at four corners, 20.23 dB at slow_cold (model_sndr, model, CI run) | not met at slow_cold (signoff/pending) |
+| agreement (at most 0.5 LSB, slow) | 0.516 LSB at transition 14, 0.05 LSB or less at transitions 1 to 5 (agreement, model against extracted, CI run) | not met (signoff/pending) |
+| encoder_bench, encoder_reset (0) | 0 failures, 0 unknown outputs (encoder_tb, encoder_reset, Icarus, CI run) | met |
+| encoder_route, setup, hold | 0 violations, setup +0.068 ns, hold +0.110 ns (encoder_flow, slow and fast Liberty, CI run) | met |
+| fast_clock (stretch, 500 MS/s) | 15 code errors (convert_fast, extracted, CI run) | missed, printed only |
+| memory, project (at most 0.1 LSB) | 0.010 to 0.045 LSB (memory, extracted, CI run) | met |
+| code_gain_wide / narrow, project (0.8 to 1.2) | wide 0.871 to 1.317, narrow 0.877 to 1.310 (gain, extracted, CI run) | not met at slow_cold (signoff/pending) |
+| code_gain_*_typ, project (0.95 to 1.05) | wide 1.025, narrow 1.041 (gain, extracted, CI run) | met |
+| sndr_typ, project (at least 21 dB at typical, model) | 25.47 dB (model_sndr, model, CI run) | met |
+| tie_margin, rest_margin, timing_decisions, project | tie 170.2 ps or more, rest 296.0 ps or more, 0 wrong decisions (timing, extracted, CI run) | met |
+| settle_margin, project (at least 300 ps) | 93.0 (slow), 262.9 (slow_cold), 1419.7 ps or more elsewhere (timing, extracted, CI run) | not met at slow and slow_cold (signoff/pending) |
+| timing rows with 45 and 55 % duty, 300 ps edges | settle 58.1 to 189.7 ps; at slow with 55 % one conversion is lost (timing, extracted, CI run) | not met (signoff/pending) |
 
 The datasheet (`doc/datasheet.md`) gives the pins, the default conditions, the code gain against
 supply and common mode, the input settling, the clock's range and the plots. Design notes, one
@@ -82,30 +83,39 @@ parts and faults not met or not built yet, which CI prints.
 
 ## CI time and bench counts
 
+The clean-clone run of `.ci/run` on commit 6585d51 here (empty HOME, eight cores, no other
+simulation running) took 113 minutes: setup, tests and layout about 3, `signoff/tadc.toml` 6074 s
+of checks and 479 s for its three planted faults (run side by side), `signoff/vtc.toml` about 3.
+Verdicts: SIGNOFF OPEN on `signoff/tadc.toml` (23 of 32 rows met, every failed row listed in
+signoff/pending, the three faults caught) and SIGNOFF PASS on `signoff/vtc.toml`. That is over the
+plan's 100 minutes and its longest run, ramp_wide at fast, took 57 minutes against 30
+(signoff/pending, ci-time).
+
 C, the CPU time of one conversion of the whole circuit (about 1,000 PSP devices, the encoder
 co-simulated) on one thread, is about 11 s at typical (convert, schematic, machine shared); `make cpu`
-measures it again. The times below are from the clean-clone CI run of 407843d, each run's start to
-its figures with eight runs sharing the eight cores (each run is one thread, so this bounds its CPU
-time from above). That run took 90 minutes (5403 s). Its ramps held 112 and 64 conversions; the
-ramps now hold 123 and 75.
+measures it again. The times below are each run's start to its figures in the CI run, with eight
+runs sharing the eight cores; each run is one thread, so this bounds its CPU time from above
+(ngspice reports only wall time here).
 
 | bench | conversions a run | runs | minutes a run | minutes in all |
 |---|---|---|---|---|
-| ramp_wide | 123 (70 ramp at 0.35 LSB, 45 bisection steps) | 5 | 26.4 to 43.1 | 171 |
-| offset | 12 (8 bisection steps) | 30 samples | 4.2 to 5.3 | 142 |
-| ramp_narrow | 75 (70 ramp at 0.35 LSB) | 5 | 14.0 to 21.8 | 89 |
-| gain | 38 (32 bisection steps) | 5 | 8.4 to 15.2 | 59 |
-| timing | 15 | 5 + 4 duty runs | 4.4 to 7.5 | 50 |
-| convert | 23 (16 kept) | 5 + fault | 6.2 to 9.3 | 39 |
-| memory | 10 | 5 | 2.5 to 5.0 | 19 |
-| power | 43 (40 averaged) | 1 | 16.6 | 17 |
-| vtc_inl | 17 VTC cycles | 5 | 1.8 to 2.3 | 10 |
-| convert_fast | 21 at 2 ns | 1 | 3.9 | 4 |
+| ramp_wide | 123 (70 ramp at 0.35 LSB, 45 bisection steps) | 5 | 33.6 to 57.0 | 229 |
+| ramp_narrow | 75 (70 ramp at 0.35 LSB) | 5 | 20.6 to 31.5 | 130 |
+| offset | 12 (8 bisection steps) | 30 samples | 3.7 to 4.8 | 127 |
+| gain | 38 (32 bisection steps) | 5 | 10.9 to 17.1 | 69 |
+| timing | 15 | 5 + 4 duty runs | 4.3 to 7.7 | 50 |
+| convert | 23 (16 kept) | 5 + fault | 6.3 to 9.4 | 40 |
+| model_sndr | VTC table (17 VTC cycles), line deck (12 conversions), Icarus | 5 + fault | 5.5 to 6.8 | 31 |
+| agreement | model's parameters, then 62 conversions at slow | 1 | 25.0 | 25 |
+| memory | 10 | 5 | 3.1 to 5.3 | 21 |
+| power | 43 (40 averaged) | 1 | 17.3 | 17 |
+| vtc_inl | 17 VTC cycles | 5 | 2.2 to 2.8 | 12 |
+| encoder_flow | synthesis to route, two corners' timing (two cores) | 1 | 9.0 | 9 |
+| convert_fast | 21 at 2 ns | 1 | 4.3 | 4 |
+| encoder_tb, encoder_reset | Icarus | 1 each | under 0.1 | 0 |
 
-New since that run (by hand, CPU from rusage or /usr/bin/time): model_sndr 5 to 7 CPU minutes a
-corner (the VTC table and the line deck; Icarus about 1 s), agreement about 20 minutes at slow
-(about 65 conversions), encoder_flow 4.2 CPU minutes (3.5 minutes wall with two cores), the logic
-benches a few seconds.
+signoff starts the benches in the order of the rows, so agreement and power, the last long single
+runs, start after the 30 offset samples and set the end of the checks.
 
 ## Layout of the project
 

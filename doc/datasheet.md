@@ -11,7 +11,7 @@ Every figure below names the run that made it and its view: **extracted** (the c
 transistors with the drawn VTC's extracted netlist, capacitance only, and the schematics of the
 other blocks), **schematic** (a block or the converter on its schematic, with estimated wire loads)
 or **model** (the real-number model with parameters from block simulations at the same corner).
-"The CI run" is the clean-clone run of `.ci/run` named in the README.
+"The CI run" is the clean-clone run of `.ci/run` on commit 6585d51.
 
 ## Pins
 
@@ -45,29 +45,29 @@ construction.
 
 | figure | typical | slow | fast | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|---|
-| missing codes, order errors (both windows, 1.5 times the window) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | ramp_wide, ramp_narrow, by hand |
-| DNL peak, wide (LSB) | 0.161 | 0.103 | 0.069 | 0.231 | 0.154 | ramp_wide, by hand |
-| code gain, wide / narrow (of ideal) | 1.025 / 1.041 | 0.885 / 0.880 | 0.988 / 1.017 | 1.317 / 1.310 | 0.871 / 0.877 | gain, CI run of 407843d |
-| gain ratio | 2.030 | 1.987 | 2.060 | 1.990 | 2.013 | gain, CI run of 407843d |
-| VTC delay INL (% of span) | 0.021 | 0.331 | 0.073 | 0.088 | 0.028 | vtc_inl, by hand |
-| VTC gain (ps/mV), d0 (ns) | 1.773, 0.691 | 1.966, 1.027 | 1.335, 0.471 | 2.504, 0.894 | 1.262, 0.596 | vtc_inl, by hand |
-| memory shift (LSB) | 0.010 | 0.024 | 0.010 | 0.045 | 0.013 | memory, CI run of 407843d |
-| T settled before the sampling edge (ps) | 1419.7 | 93.0 | 2228.5 | 262.9 | 2014.1 | timing, CI run of 407843d |
+| missing codes, order errors (both windows, 1.5 times the window) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | ramp_wide, ramp_narrow, CI run |
+| DNL peak, wide (LSB) | 0.161 | 0.103 | 0.069 | 0.231 | 0.154 | ramp_wide, CI run |
+| code gain, wide / narrow (of ideal) | 1.025 / 1.041 | 0.885 / 0.880 | 0.988 / 1.017 | 1.317 / 1.310 | 0.871 / 0.877 | gain, CI run |
+| gain ratio | 2.030 | 1.987 | 2.060 | 1.990 | 2.013 | gain, CI run |
+| VTC delay INL (% of span) | 0.021 | 0.331 | 0.073 | 0.088 | 0.028 | vtc_inl, CI run |
+| VTC gain (ps/mV), d0 (ns) | 1.773, 0.691 | 1.966, 1.027 | 1.335, 0.471 | 2.504, 0.894 | 1.262, 0.596 | vtc_inl, CI run |
+| memory shift (LSB) | 0.010 | 0.024 | 0.010 | 0.045 | 0.013 | memory, CI run |
+| T settled before the sampling edge (ps) | 1419.7 | 93.0 | 2228.5 | 262.9 | 2014.1 | timing, CI run |
 
 Offset (30 fixed-seed mismatch samples at typical, wide window): 3-sigma envelope -15.5 to
-+15.6 mV about the mean (offset bench, CI run of 407843d). Power: 1.142 mW at typical with a
--1 dBFS tone near fs/10 (power bench, CI run of 407843d). At 500 MS/s (stretch) 15 of 16 code
++15.6 mV about the mean (offset bench, CI run). Power: 1.142 mW at typical with a
+-1 dBFS tone near fs/10 (power bench, CI run). At 500 MS/s (stretch) 15 of 16 code
 centres read wrong (convert_fast).
 
 ### Model (parameters from block simulations at each corner)
 
 | figure | typical | slow | fast | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|---|
-| SNDR (dB), -1 dBFS near fs/10 | 25.47 | 24.50 | 24.70 | 20.23 | 23.82 | model_sndr, by hand |
-| ENOB (bits) | 3.94 | 3.78 | 3.81 | 3.07 | 3.66 | model_sndr, by hand |
-| code gain, wide / narrow | 1.040 / 1.060 | 0.902 / 0.916 | 1.017 / 1.044 | 1.300 / 1.308 | 0.900 / 0.890 | model_sndr, by hand |
+| SNDR (dB), -1 dBFS near fs/10 | 25.47 | 24.50 | 24.70 | 20.23 | 23.82 | model_sndr, CI run |
+| ENOB (bits) | 3.94 | 3.78 | 3.81 | 3.07 | 3.66 | model_sndr, CI run |
+| code gain, wide / narrow | 1.040 / 1.060 | 0.902 / 0.916 | 1.017 / 1.044 | 1.300 / 1.308 | 0.900 / 0.890 | model_sndr, CI run |
 
-Agreement with the transistors at slow: the largest difference among the 15 wide transitions is 0.516 LSB (transition 14), against 0.5 LSB; transitions 1 to 5 agree within 0.05 LSB (agreement bench, model against the extracted converter, by hand).
+Agreement with the transistors at slow: the largest difference among the 15 wide transitions is 0.516 LSB (transition 14), against 0.5 LSB; transitions 1 to 5 agree within 0.05 LSB (agreement bench, model against the extracted converter, CI run).
 
 ### Schematic (blocks)
 
@@ -75,7 +75,7 @@ The code gain against supply and common mode below, and the crossed corners, com
 decks on schematics. The encoder (logic) passes its self-checking bench and its reset test in
 Icarus and goes through the kit's stock OpenROAD flow with no routing violation, setup slack
 +0.068 ns and hold slack +0.110 ns over the slow and fast Liberty corners with a 5 % derate
-(encoder_flow, by hand).
+(encoder_flow, CI run).
 
 ## Code gain against supply and input common mode
 
@@ -107,7 +107,7 @@ Duty from 45 to 55 % and edges up to 300 ps are allowed at typical, fast and fas
 slow_cold the thermometer settles less than the 300 ps ahead of the encoder's sampling edge that the
 timing rows ask (93.0 ps at slow, 262.9 ps at slow_cold with 50 % duty), and at slow with a 55 %
 clock one conversion after five aimed at a tie at arbiter 15 was lost (timing bench, extracted, CI
-run of 407843d). These rows stand open in signoff/pending.
+run). These rows stand open in signoff/pending.
 
 ## Plots
 
