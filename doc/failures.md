@@ -620,3 +620,17 @@ Code gain (wide) at VDD 1.08 / 1.2 / 1.32 V, with G and tau at 1.08 V against 1.
   bracket; the planted load-unit fault stopped the bench there). Not yet run down: the drift of the
   line's bias over a run, and the VTC's loads in the converter (offset cells) against the table's
   bench (two step cells on each output).
+- **Second attempt on agreement (scratch copy, not kept): arbiter 8 bisected in eight reads** (to
+  0.125 mV in place of 0.5 mV; threshold -0.417 ps against -1.373 ps). The model's transitions
+  moved by +0.3 to +0.6 mV, and the bench still read 0.516 LSB, now at transition 15 (model
+  76.52 mV, transistors 81.68 mV), with 14 at 0.422 LSB and 11 to 13 at 0.328 LSB (agreement, slow,
+  by hand with `signoff sim`). So the threshold's bracket was not the cause: the transistors'
+  transfer above mid-scale at slow is what the model misses.
+- **Third attempt on agreement (scratch copy, not kept): 20 warm-up conversions at vd = 0 before
+  the line deck's bisection**, so that the parameters see the line's bias after its drift (tau
+  23.91 ps against 23.63, threshold -0.535 ps). Transition 1 agreed within 0.05 LSB and 8 within
+  0.14, but 11 to 13 stayed 0.328 LSB and 14 0.516 LSB off (model 66.20 mV, transistors 71.35 mV;
+  agreement, slow, by hand). Neither the threshold nor the drift explains the upper half: the
+  transistors' transitions 11 to 15 lie 3.3 to 5.2 mV above the model's in every run, while the
+  lower half agrees. Candidates not yet run: the VTC table's loads (two step cells) against the
+  converter's offset cells, and CLKV from the clock generator against the table's inverters.
