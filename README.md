@@ -36,7 +36,7 @@ with `signoff sim` before it.
 |---|---|---|
 | function_typ: code error at typical (0) | 0 codes (convert, extracted, CI run) | met |
 | function: code error, every corner (at most 1) | 0 at typical and fast, 1 at slow, slow_cold and fast_hot (convert, extracted, CI run) | met |
-| codes_wide, order_wide (0) | 0 and 0 at all five corners (ramp_wide, extracted, CI run) | met |
+| codes_wide, order_wide (0) | 0 and 0 at all five corners (ramp_wide, extracted, CI run) | met at the five sign-off corners; fails at ff, 1.08 V, 105 C (signoff/pending, crossed-corners) |
 | dnl_wide (at most 0.6 LSB) | 0.069 (fast), 0.103 (slow), 0.154 (fast_hot), 0.161 (typical), 0.231 (slow_cold) LSB (ramp_wide, extracted, CI run) | met |
 | codes_narrow, order_narrow (0) | 0 and 0 at all five corners (ramp_narrow, extracted, CI run) | met |
 | gain_ratio (2.0 ± 0.15) | 1.987 to 2.060 (gain, extracted, CI run) | met |

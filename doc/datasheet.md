@@ -24,7 +24,7 @@ or **model** (the real-number model with parameters from block simulations at th
 | IBIAS | analog | in | 20 µA bias current into the Vconst replica, from a source of 10 Mohm or more |
 | NARROW | digital | in | low: ±80 mV window; high: ±40 mV window; static during a conversion |
 | RST_N | digital | in | encoder reset, synchronous, active low; D reads 0 in reset and for one CLK rise after it |
-| D[3:0] | digital | out | output code, 0 to 15, two CLK rises after the thermometer is sampled; code 8 starts at vd = 0 |
+| D[3:0] | digital | out | output code, 0 to 15, of the input sampled at a CLK rise, valid after the second CLK rise that follows it; code 8 starts at vd = 0 |
 
 ## Default conditions
 
@@ -67,6 +67,10 @@ centres read wrong (convert_fast).
 | ENOB (bits) | 3.94 | 3.78 | 3.81 | 3.07 | 3.66 | model_sndr, CI run |
 | code gain, wide / narrow | 1.040 / 1.060 | 0.902 / 0.916 | 1.017 / 1.044 | 1.300 / 1.308 | 0.900 / 0.890 | model_sndr, CI run |
 
+The code gain at the cold corners depends on the off load units' channel nodes of the fast
+cells, which have no DC path. These figures hold with the benches' 10 Gohm from every node to
+VSS, which pulls those nodes toward VSS in the cold.
+
 Agreement with the transistors at slow: the largest difference among the 15 wide transitions is 0.516 LSB (transition 14), against 0.5 LSB; transitions 1 to 5 agree within 0.05 LSB (agreement bench, model against the extracted converter, CI run).
 
 ### Schematic (blocks)
@@ -89,9 +93,11 @@ typical):
 |---|---|---|---|---|
 | 0.680 | 0.984 | 1.206 | 0.845 | 1.130 |
 
-Keep the input common mode within ±20 mV of VREF and the supply within the five corners' pairing of
-process, supply and temperature: at ff with 1.08 V and 105 C, and at ss with 1.32 V and -40 C, the
-converter read 2 codes out (convert bench, doc/crossed_corners.md, outside CI).
+Keep the input common mode within ±20 mV of VREF. At ff with 1.08 V and 105 C the code gain falls
+to about 0.45, so the end codes never appear on a ramp of 1.5 times the window, and at ss with
+1.32 V and -40 C the converter reads 2 codes out. These crossings of the supply and temperature
+ranges fail (vtc_codegain proxy on the VTC's schematic and convert bench with the extracted VTC,
+doc/crossed_corners.md, outside CI).
 
 ## Input settling
 

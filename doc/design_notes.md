@@ -275,8 +275,8 @@ Stage 1 registers t on the rising edge of clk. The output latches of the arbiter
 decision after a CLKS rise until the next CLKS rise. This register is the only place where the
 analog timing meets the logic. Stage 2 corrects single bubbles with a 3-input majority over each tap
 and its two neighbours, counts the ones and registers the count into d. The ends take 1 below tap 1
-and 0 above tap 15, the values an ideal thermometer has there. The latency from the clk edge that
-samples t to d is 2 cycles.
+and 0 above tap 15, the values an ideal thermometer has there. d takes the count on the clk rise
+after the one that samples t.
 
 The stage-1 register has no reset. A reset gate in front of it took 0.13 ns of the 0.30 ns that the
 arbiters leave before the sampling edge at the slow Liberty corner, and the flow's setup slack was
